@@ -1,10 +1,10 @@
 .include logic.spice
 
 * ANALOG PART
-.subckt imarc_analog vdd vss inp inn iout ibias cal cal_b rst rst_b strobe h4 h2 h1
+.subckt imarc_analog vdd vss inp inn iout ibias cal cal_b rst rst_b strobe chop chop_b h4 h2 h1
 + t7 t6 t5 t4 t3 t2 t1 t0 dec
 xbias vdd vss ibias sp vref c1 c2 sum ib_vtoi ib_ota ib_zgen ib_dac bias
-xvtoi vdd vss inp inn cal cal_b ib_vtoi pa1 pb1 pa2 pb2 vtoi
+xvtoi vdd vss inp inn cal cal_b chop chop_b ib_vtoi pa1 pb1 pa2 pb2 vtoi
 xcore vdd vss pa1 pb1 pa2 pb2 c1 c2 sp sum core
 xota vdd vss vref sum vavg ib_ota ota
 xinteg vdd vss vavg sum rst rst_b integ
@@ -29,8 +29,8 @@ cw_iout iout vss 20f
 * WHOLE IP
 .subckt imarc vdd vss inp inn iout ibias clk rst_n zref1 zref0 cal_done
 + trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
-xanalog vdd vss inp inn iout ibias cal cal_b rst rst_b strobe h4 h2 h1
+xanalog vdd vss inp inn iout ibias cal cal_b rst rst_b strobe chop chop_b h4 h2 h1
 + trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 dec imarc_analog
-xlogic vdd vss clk rst_n dec zref1 zref0 cal cal_b rst rst_b strobe h4 h2 h1
+xlogic vdd vss clk rst_n dec zref1 zref0 cal cal_b rst rst_b strobe chop chop_b h4 h2 h1
 + trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 cal_done logic
 .ends imarc

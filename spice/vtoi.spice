@@ -1,14 +1,25 @@
-.subckt vtoi vdd vss inp inn cal cal_b ib pa1 pb1 pa2 pb2
+.subckt vtoi vdd vss inp inn cal cal_b chop chop_b ib pa1 pb1 pa2 pb2
 
 * INPUT SWITCHES
-xsw_pn gate_p cal_b inp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ low-VT so mid-rail passes at 1.62 V
-xsw_pp gate_p cal inp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ twice the NMOS width for equal share
-xsw_nn gate_n cal_b inn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ copy of the p side
-xsw_np gate_n cal inn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ copy of the p side
-xcal_pn gate_p cal mid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ same as the signal switch
-xcal_pp gate_p cal_b mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ same as the signal switch
-xcal_nn gate_n cal mid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ same as the signal switch
-xcal_np gate_n cal_b mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ same as the signal switch
+xsw_pn in_p cal_b inp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ low-VT so mid-rail passes at 1.62 V
+xsw_pp in_p cal inp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ twice the NMOS width for equal share
+xsw_nn in_n cal_b inn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ copy of the p side
+xsw_np in_n cal inn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ copy of the p side
+xcal_pn in_p cal mid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ same as the signal switch
+xcal_pp in_p cal_b mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ same as the signal switch
+xcal_nn in_n cal mid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ same as the signal switch
+xcal_np in_n cal_b mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ same as the signal switch
+
+* INPUT CHOPPER
+* chop high passes in_p to gate_p; chop low crosses the two sides over.
+xch_pn in_p chop gate_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ as the input switches
+xch_pp in_p chop_b gate_p vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ as the input switches
+xch_nn in_n chop gate_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ as xch_pn
+xch_np in_n chop_b gate_n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ as xch_pp
+xcx_pn in_p chop_b gate_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ crossed, as xch_pn
+xcx_pp in_p chop gate_n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ crossed, as xch_pp
+xcx_nn in_n chop_b gate_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ crossed, as xch_pn
+xcx_np in_n chop gate_p vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ crossed, as xch_pp
 
 * CALIBRATION DIVIDER
 xdiv_p inp mid vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, loads the 100 ohm source by 0.1 %
@@ -87,6 +98,8 @@ cnw_ln lift_n vss 5f
 
 * WIRE LOADS
 * Estimated routing capacitance, to be replaced by extraction.
+cw_ip in_p vss 5f
+cw_in in_n vss 5f
 cw_gp gate_p vss 10f
 cw_gn gate_n vss 10f
 cw_sp source_p vss 10f
