@@ -1,4 +1,58 @@
-.subckt core vdd vss pa1 pb1 pa2 pb2 c1 c2 sp sum
+.subckt core vdd vss ctl_p ctl_n gate_p gate_n ib vcp vref pa1 pa2 c1 c2 sum
+
+* PRECISE ARRAY
+* One unit is 8 uA. Positions take four units as m copies, so each keeps the unit's own
+* width and the corner shift of V_T cannot bend the ratio.
+XPR ur ib vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=5 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ diode unit, 160 um^2, 0.3 V overdrive for headroom
+XKR ib vcp ur vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ cascode at 1 uA/um like every array cascode
+XPA1 ua1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=5 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 m=4 mult=4 $ I_P = 32 uA into position A1
+XPB1 ub1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=5 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 m=4 mult=4 $ I_P into B1
+XPA2 ua2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=5 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 m=4 mult=4 $ I_P into A2
+XPB2 ub2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=5 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 m=4 mult=4 $ I_P into B2
+XPM um ib vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=5 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ I_P/4 into the master cell
+XKA1 pa1 vcp ua1 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ position cascode
+XKB1 pb1 vcp ub1 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ position cascode
+XKA2 pa2 vcp ua2 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ position cascode
+XKB2 pb2 vcp ub2 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ position cascode
+XKM mast vcp um vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ as XKR
+
+* POSITION SINKS
+* Each position carries I_P - I_b +- I_x = I_o +- I_x. The sinks hang on the fast shunt gates
+* and are the only copies in the signal path.
+XSa1 sa1 ctl_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8 $ eight shunt fingers, copies I_b - I_x
+XKa1 pa1 gate_p sa1 sa1 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8 $ follower replica, holds the copy at the shunt's V_DS
+XSb1 sb1 ctl_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8 $ eight shunt fingers, copies I_b + I_x
+XKb1 pb1 gate_n sb1 sb1 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8 $ follower replica, holds the copy at the shunt's V_DS
+XSa2 sa2 ctl_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8 $ eight shunt fingers, copies I_b + I_x
+XKa2 pa2 gate_n sa2 sa2 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8 $ follower replica, holds the copy at the shunt's V_DS
+XSb2 sb2 ctl_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8 $ eight shunt fingers, copies I_b - I_x
+XKb2 pb2 gate_p sb2 sb2 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8 $ follower replica, holds the copy at the shunt's V_DS
+
+* MASTER CELL
+* One finger of each shunt takes (I_b - I_x)/8 + (I_b + I_x)/8, so I_x cancels as a current
+* and the master carries I_o/4 with no signal.
+XSMP smp ctl_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one shunt finger
+XKMP mast gate_p smp smp sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one follower finger
+XSMN smn ctl_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one shunt finger
+XKMN mast gate_n smn smn sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one follower finger
+
+* MASTER MIRROR
+* Slow and large, because every I_o of C and the reference hangs on it. vref holds the NMOS
+* cascodes so the diode and its copy see the same V_DS.
+XMD md mast vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ 5 uA, 256 um^2 and wide, so 0.2 V of V_DS saturates it
+XKMD mast vref md vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
+XMC mc mast vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ as XMD
+XKMC cg vref mc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XKMD
+* Regular units at the array's overdrive, so vcp holds them at the array's V_SD. Each is 256 um^2,
+* so R holds to C1 + C2 within about 0.2 %.
+XPD ud cg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ diode unit, 5 uA
+XKD cg vcp ud vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
+XPC1 uc1 cg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 m=4 mult=4 $ I_o into C1
+XPC2 uc2 cg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 m=4 mult=4 $ I_o into C2
+XPS us cg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 m=8 mult=8 $ 2 I_o into sum
+XKC1 c1 vcp uc1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ cascode
+XKC2 c2 vcp uc2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ cascode
+XKS sum vcp us vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ cascode
 
 * PAIR P, COMMON SOURCE SP
 XA1 da1 pa1 sp sp sky130_fd_pr__nfet_01v8 w=150 l=0.25 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.5 $ W/L 600 for weak inversion, 37.5 um^2 for matching
@@ -18,14 +72,14 @@ XD2 dd2 pa2 sq2 sq2 sky130_fd_pr__nfet_01v8 w=150 l=0.25 nf=10 ad=21.75 as=26.1 
 * All eight loop devices, the diodes included, sit under cascodes from one gate line, so each one's
 * drain voltage depends only on its own current. Drain-induced barrier lowering then cancels around
 * the loop; cascoding B and D alone doubles the diodes' slope error instead of removing it.
-XKA1 pa1 vcas da1 sp sky130_fd_pr__nfet_01v8_lvt w=30 l=0.25 nf=2 ad=4.35 as=8.7 pd=31.2 ps=62.4 $ small for a fast drain node, L 0.25 for gain
-XKA2 pa2 vcas da2 sp sky130_fd_pr__nfet_01v8_lvt w=30 l=0.25 nf=2 ad=4.35 as=8.7 pd=31.2 ps=62.4 $ as XKA1
-XKC1 c1 vcas dc1 sp sky130_fd_pr__nfet_01v8_lvt w=30 l=0.25 nf=2 ad=4.35 as=8.7 pd=31.2 ps=62.4 $ as XKA1
-XKC2 c2 vcas dc2 sp sky130_fd_pr__nfet_01v8_lvt w=30 l=0.25 nf=2 ad=4.35 as=8.7 pd=31.2 ps=62.4 $ as XKA1
-XKB1 pb1 vcas db1 sq1 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.25 nf=2 ad=4.35 as=8.7 pd=31.2 ps=62.4 $ as XKA1
-XKD1 sum vcas dd1 sq1 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.25 nf=2 ad=4.35 as=8.7 pd=31.2 ps=62.4 $ as XKA1
-XKB2 pb2 vcas db2 sq2 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.25 nf=2 ad=4.35 as=8.7 pd=31.2 ps=62.4 $ as XKA1
-XKD2 sum vcas dd2 sq2 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.25 nf=2 ad=4.35 as=8.7 pd=31.2 ps=62.4 $ as XKA1
+XLA1 pa1 vcas da1 sp sky130_fd_pr__nfet_01v8_lvt w=30 l=0.25 nf=2 ad=4.35 as=8.7 pd=31.2 ps=62.4 $ small for a fast drain node, L 0.25 for gain
+XLA2 pa2 vcas da2 sp sky130_fd_pr__nfet_01v8_lvt w=30 l=0.25 nf=2 ad=4.35 as=8.7 pd=31.2 ps=62.4 $ as XLA1
+XLC1 c1 vcas dc1 sp sky130_fd_pr__nfet_01v8_lvt w=30 l=0.25 nf=2 ad=4.35 as=8.7 pd=31.2 ps=62.4 $ as XLA1
+XLC2 c2 vcas dc2 sp sky130_fd_pr__nfet_01v8_lvt w=30 l=0.25 nf=2 ad=4.35 as=8.7 pd=31.2 ps=62.4 $ as XLA1
+XLB1 pb1 vcas db1 sq1 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.25 nf=2 ad=4.35 as=8.7 pd=31.2 ps=62.4 $ as XLA1
+XLD1 sum vcas dd1 sq1 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.25 nf=2 ad=4.35 as=8.7 pd=31.2 ps=62.4 $ as XLA1
+XLB2 pb2 vcas db2 sq2 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.25 nf=2 ad=4.35 as=8.7 pd=31.2 ps=62.4 $ as XLA1
+XLD2 sum vcas dd2 sq2 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.25 nf=2 ad=4.35 as=8.7 pd=31.2 ps=62.4 $ as XLA1
 
 * CASCODE GATE LINE
 * The drop across XRBOT is a fixed fraction of vdd minus vcas, 0.15 to 0.23 V over the corners, and
@@ -46,12 +100,23 @@ XCZ1 zb1 vss sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4 $ 260 fF, 63 deg at fast_h
 XRZ2 pb2 zb2 vss sky130_fd_pr__res_high_po w=1 l=4.5 $ 1.85 kohm
 XCZ2 zb2 vss sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4 $ 260 fF
 
+* PAIR P SINK
+XRSP sp vss vss sky130_fd_pr__res_high_po w=2.85 l=21 $ 2.7 kohm, 0.22 to 0.25 V at 80 to 95 uA
+
 * ISOLATED WELLS
-* The kit's pw2dn diode loses microamps of KCL at these areas in ngspice, so each p-well to deep
-* n-well junction is an estimated linear capacitance to vdd (0.1 fF/um^2 and 0.3 fF/um).
-Cwellp sp vdd 100f $ estimate, pair P well 30 x 22 um
-Cwellq1 sq1 vdd 55f $ estimate, pair Q well 16 x 20 um
-Cwellq2 sq2 vdd 55f $ estimate, pair Q well 16 x 20 um
+* Every p-well sits over the core's deep n-well, which is tied to vdd. The kit's pw2dn diode
+* gives microamps of false current into a current-fed node in ngspice, so the junctions are
+* linear capacitors at its 0.25 fF/um^2.
+CDWP sp vdd 165f $ estimate at 0.25 fF/um^2, pair P, 30 x 22 um
+CDWQ1 sq1 vdd 80f $ estimate at 0.25 fF/um^2, pair Q, 16 x 20 um
+CDWQ2 sq2 vdd 80f $ estimate at 0.25 fF/um^2, pair Q, 16 x 20 um
+CDWA1 sa1 vdd 20f $ estimate at 0.25 fF/um^2, sink cascode well, 10 x 8 um
+CDWB1 sb1 vdd 20f $ estimate at 0.25 fF/um^2, sink cascode well
+CDWA2 sa2 vdd 20f $ estimate at 0.25 fF/um^2, sink cascode well
+CDWB2 sb2 vdd 20f $ estimate at 0.25 fF/um^2, sink cascode well
+CDWMP smp vdd 8f $ estimate at 0.25 fF/um^2, master cascode well, 6 x 5 um
+CDWMN smn vdd 8f $ estimate at 0.25 fF/um^2, master cascode well
+CDNW vdd vss 960f $ estimate, deep n-well to substrate at 0.1 fF/um^2, 120 x 80 um
 
 * WIRE LOADS
 Cwpa1 pa1 vss 10f $ estimate
@@ -65,4 +130,7 @@ Cwsq2 sq2 vss 5f $ estimate
 Cwsp sp vss 15f $ estimate
 Cwsum sum vss 15f $ estimate
 Cwvcas vcas vss 15f $ estimate
+Cwib ib vss 20f $ estimate
+Cwmast mast vss 10f $ estimate
+Cwcg cg vss 15f $ estimate
 .ends core

@@ -3,7 +3,7 @@
 * BIAS MIRROR
 * Low-V_T keeps ib at 0.84 V at slow_cold; a regular diode left the bias block's sink
 * only 0.4 V.
-xmb0 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2 $ 10 uA reference, wide for a low V_DSAT
+xmb0 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ 5 uA reference, one finger of xmb2
 xmb1 tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ 5 uA tail, half of xmb0
 xmb2 vavg ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2 $ 10 uA pull-up, as xmb0
 

@@ -1,4 +1,4 @@
-.subckt vtoi vdd vss inp inn cal cal_b chop chop_b ib pa1 pb1 pa2 pb2
+.subckt vtoi vdd vss inp inn cal cal_b chop chop_b ib ctl_p ctl_n gate_p gate_n
 
 * INPUT SWITCHES
 xsw_pn in_p cal_b inp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ low-VT so mid-rail passes at 1.62 V
@@ -27,8 +27,8 @@ xdiv_n inn mid vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, matched to
 
 * BIAS
 xref ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7 $ 10 uA, density shared by all bias sources
-xsrc_p top_p ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=53 l=4 nf=8 ad=7.68 as=9.61 pd=55.3 ps=69.2 $ 26 uA, 212 um^2 for follower current match
-xsrc_n top_n ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=53 l=4 nf=8 ad=7.68 as=9.61 pd=55.3 ps=69.2 $ matched to xsrc_p
+xsrc_p top_p ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=4 nf=8 ad=5.22 as=6.53 pd=38.3 ps=47.9 $ 18 uA, the follower's 12 uA plus the fold's 6 uA
+xsrc_n top_n ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=4 nf=8 ad=5.22 as=6.53 pd=38.3 ps=47.9 $ matched to xsrc_p
 xlsrc_p lift_p ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA, only feeds a gate
 xlsrc_n lift_n ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xlsrc_p
 xnsrc nbias ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA into the NMOS reference
@@ -41,55 +41,33 @@ xcref pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd
 
 * FOLLOWERS
 * Follower and cascode share one p-well tied to the follower source, so neither sees body effect.
-xfol_p fdrain_p gate_p source_p source_p sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ 16 um^2, weak inversion for a low VGS at slow_cold
-xfol_n fdrain_n gate_n source_n source_n sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ matched to xfol_p
+xfol_p fdrain_p gate_p source_p source_p sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8 $ 16 um^2, weak inversion for a low VGS at slow_cold
+xfol_n fdrain_n gate_n source_n source_n sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8 $ matched to xfol_p
 xfcas_p top_p lift_p fdrain_p source_p sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9 $ wide, so the follower keeps 0.1 V of VDS at fast_hot
 xfcas_n top_n lift_n fdrain_n source_n sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9 $ same as xfcas_p
 * The lift sits in its own n-well tied to its source. With the well at vdd, body effect lets the follower VDS follow
 * the input, and the follower's DIBL then shows up as gain error.
 xlift_p vss source_p lift_p lift_p sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong inversion at 1 uA for a large VSG
 xlift_n vss source_n lift_n lift_n sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xlift_p
-* Estimated p-well to deep n-well capacitance, 16 x 14 um well; the kit's pw2dn diode misbehaves in ngspice.
-cwell_p source_p vdd 45f
-cwell_n source_n vdd 45f
+* Follower wells, 16 x 14 um over a deep n-well at vdd, as linear capacitors
+* (the kit's pw2dn diode adds false current in ngspice)
+Cdwell_p source_p vdd 56f $ estimate at 0.25 fF/um^2
+Cdwell_n source_n vdd 56f $ estimate at 0.25 fF/um^2
+Cdnw vdd vss 200f $ estimate, deep n-well to substrate at 0.1 fF/um^2, 50 x 40 um
 xrc source_p source_n vss sky130_fd_pr__res_high_po w=1.41 l=85.6 $ R_c = 20 kohm, wide for absolute accuracy
 
 * SHUNT LOOPS
 * The follower current folds through a PMOS cascode into the shunt gate, which is then referenced to vss and never stacks under the bias source.
 xfold_p ctl_p pcas top_p vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ short and wide for a fast top node
 xfold_n ctl_n pcas top_n vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ same as xfold_p
-xsh_p1 source_p ctl_p vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ long for low output conductance, wide for a low VDSAT
-xsh_p2 source_p ctl_p vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ second unit of the p shunt
-xsh_n1 source_n ctl_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ matched to xsh_p1
-xsh_n2 source_n ctl_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ second unit of the n shunt
+* The core's position sinks and master sinks are copies of these shunts at the same finger, so
+* the shunts stay short for a fast gate; a 2 uA shunt on a full-scale peak is still in the loop.
+xsh_p source_p ctl_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8 $ 12 uA at rest, 2 to 22 uA at full scale
+xsh_n source_n ctl_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8 $ matched to xsh_p
 xcomp_p ctl_p zero_p vss sky130_fd_pr__res_high_po w=1 l=11 $ 3.9 kohm, zero under the top-node pole
 xcomp_n ctl_n zero_n vss sky130_fd_pr__res_high_po w=1 l=11 $ same as xcomp_p
 xcc_p zero_p vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 140 fF, 55 degrees of margin at 30 uA and fast_hot
 xcc_n zero_n vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ same as xcc_p
-
-* POSITION MIRRORS
-* Each copy's cascode takes the follower input as its gate at half the follower's width, so the copy drain sits near the shunt drain.
-xcopy_p copy_p ctl_p vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ one shunt unit, half the current
-xcopy_n copy_n ctl_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ same as xcopy_p
-xccas_p fold_p gate_p copy_p copy_p sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ half the follower at half its current
-xccas_n fold_n gate_n copy_n copy_n sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ same as xccas_p
-* Estimated p-well to deep n-well capacitance, 10 x 8 um well; the kit's pw2dn diode misbehaves in ngspice.
-cwell_cp copy_p vdd 20f
-cwell_cn copy_n vdd 20f
-* The mirror diode is regular-VT at short length. A low-VT diode leaves no room for its cascode at fast_hot, and a long one
-* puts the fold node too low for the copy cascode at slow_cold.
-xdio_p dio_p fold_p vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ 10 uA, weak inversion for a low VSG, short for speed
-xdio_n dio_n fold_n vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ same as xdio_p
-xdcas_p fold_p pcas dio_p vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=4 ad=1.74 as=2.61 pd=13.2 ps=19.7 $ output cascode density, low VDSAT
-xdcas_n fold_n pcas dio_n vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=4 ad=1.74 as=2.61 pd=13.2 ps=19.7 $ same as xdcas_p
-xout_pb1 out_pb1 fold_p vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ two diode units, 20 uA
-xout_pa2 out_pa2 fold_p vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ same as xout_pb1
-xout_pa1 out_pa1 fold_n vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ same as xout_pb1
-xout_pb2 out_pb2 fold_n vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ same as xout_pb1
-xocas_pb1 pb1 pcas out_pb1 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=8 ad=3.48 as=4.35 pd=26.3 ps=32.9 $ two cascode units, holds the output VSD at the diode's
-xocas_pa2 pa2 pcas out_pa2 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=8 ad=3.48 as=4.35 pd=26.3 ps=32.9 $ same as xocas_pb1
-xocas_pa1 pa1 pcas out_pa1 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=8 ad=3.48 as=4.35 pd=26.3 ps=32.9 $ same as xocas_pb1
-xocas_pb2 pb2 pcas out_pb2 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=8 ad=3.48 as=4.35 pd=26.3 ps=32.9 $ same as xocas_pb1
 
 * N-WELL LOADS
 * Estimated n-well to substrate capacitance of the lift wells.
@@ -108,6 +86,4 @@ cw_tp top_p vss 5f
 cw_tn top_n vss 5f
 cw_cp ctl_p vss 5f
 cw_cn ctl_n vss 5f
-cw_fp fold_p vss 10f
-cw_fn fold_n vss 10f
 .ends vtoi
