@@ -3,18 +3,18 @@
 * PRECISE ARRAY
 * One unit is 8 uA. Positions take four units as m copies, so each keeps the unit's own
 * width and the corner shift of V_T cannot bend the ratio.
-XPR ur ib vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=5 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ diode unit, 160 um^2, 0.3 V overdrive for headroom
+XPR ur ib vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=10 nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2 $ diode unit, 640 um^2 for the master's lever, 0.3 V overdrive for headroom
 XKR ib vcp ur vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ cascode at 1 uA/um like every array cascode
-XPA1 ua1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=5 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 m=4 mult=4 $ I_P = 32 uA into position A1
-XPB1 ub1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=5 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 m=4 mult=4 $ I_P into B1
-XPA2 ua2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=5 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 m=4 mult=4 $ I_P into A2
-XPB2 ub2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=5 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 m=4 mult=4 $ I_P into B2
-XPM um ib vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=5 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ I_P/4 into the master cell
+XPA1 ua1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=10 nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2 m=4 mult=4 $ I_P = 32 uA into position A1
+XPB1 ub1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=10 nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2 m=4 mult=4 $ I_P into B1
+XPA2 ua2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=10 nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2 m=4 mult=4 $ I_P into A2
+XPB2 ub2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=10 nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2 m=4 mult=4 $ I_P into B2
+XPM um ib vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=10 nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2 m=2 mult=2 $ I_P/2 into the master cell
 XKA1 pa1 vcp ua1 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ position cascode
 XKB1 pb1 vcp ub1 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ position cascode
 XKA2 pa2 vcp ua2 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ position cascode
 XKB2 pb2 vcp ub2 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ position cascode
-XKM mast vcp um vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ as XKR
+XKM mast vcp um vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ as XKR
 
 * POSITION SINKS
 * Each position carries I_P - I_b +- I_x = I_o +- I_x. The sinks hang on the fast shunt gates
@@ -29,24 +29,25 @@ XSb2 sb2 ctl_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8
 XKb2 pb2 gate_p sb2 sb2 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8 $ follower replica, holds the copy at the shunt's V_DS
 
 * MASTER CELL
-* One finger of each shunt takes (I_b - I_x)/8 + (I_b + I_x)/8, so I_x cancels as a current
-* and the master carries I_o/4 with no signal.
-XSMP smp ctl_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one shunt finger
-XKMP mast gate_p smp smp sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one follower finger
-XSMN smn ctl_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one shunt finger
-XKMN mast gate_n smn smn sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one follower finger
+* Two fingers of each shunt take (I_b - I_x)/4 + (I_b + I_x)/4, so I_x cancels as a current and
+* the master carries I_o/2 with no signal. Its ratio to the positions reaches the zero with a
+* lever of 4 I_o, which is why it is not smaller.
+XSMP smp ctl_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2 $ two shunt fingers
+XKMP mast gate_p smp smp sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2 $ two follower fingers
+XSMN smn ctl_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2 $ two shunt fingers
+XKMN mast gate_n smn smn sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2 $ two follower fingers
 
 * MASTER MIRROR
 * Slow and large, because every I_o of C and the reference hangs on it. vref holds the NMOS
 * cascodes so the diode and its copy see the same V_DS.
-XMD md mast vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ 5 uA, 256 um^2 and wide, so 0.2 V of V_DS saturates it
-XKMD mast vref md vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
-XMC mc mast vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ as XMD
-XKMC cg vref mc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XKMD
+XMD md mast vss vss sky130_fd_pr__nfet_01v8 w=64 l=8 nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2 $ 10 uA, 512 um^2 and wide, so 0.2 V of V_DS saturates it
+XKMD mast vref md vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ cascode
+XMC mc mast vss vss sky130_fd_pr__nfet_01v8 w=64 l=8 nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2 $ as XMD
+XKMC cg vref mc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ as XKMD
 * Regular units at the array's overdrive, so vcp holds them at the array's V_SD. Each is 256 um^2,
 * so R holds to C1 + C2 within about 0.2 %.
-XPD ud cg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ diode unit, 5 uA
-XKD cg vcp ud vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
+XPD ud cg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 m=2 mult=2 $ two diode units, 5 uA each
+XKD cg vcp ud vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ cascode
 XPC1 uc1 cg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 m=4 mult=4 $ I_o into C1
 XPC2 uc2 cg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 m=4 mult=4 $ I_o into C2
 XPS us cg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 m=8 mult=8 $ 2 I_o into sum
@@ -114,8 +115,8 @@ CDWA1 sa1 vdd 20f $ estimate at 0.25 fF/um^2, sink cascode well, 10 x 8 um
 CDWB1 sb1 vdd 20f $ estimate at 0.25 fF/um^2, sink cascode well
 CDWA2 sa2 vdd 20f $ estimate at 0.25 fF/um^2, sink cascode well
 CDWB2 sb2 vdd 20f $ estimate at 0.25 fF/um^2, sink cascode well
-CDWMP smp vdd 8f $ estimate at 0.25 fF/um^2, master cascode well, 6 x 5 um
-CDWMN smn vdd 8f $ estimate at 0.25 fF/um^2, master cascode well
+CDWMP smp vdd 10f $ estimate at 0.25 fF/um^2, master cascode well, 6 x 5 um
+CDWMN smn vdd 10f $ estimate at 0.25 fF/um^2, master cascode well
 CDNW vdd vss 960f $ estimate, deep n-well to substrate at 0.1 fF/um^2, 120 x 80 um
 
 * WIRE LOADS

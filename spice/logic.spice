@@ -1,4 +1,4 @@
-.subckt logic vdd vss clk rst_n dec zref1 zref0 cal cal_b rst rst_b strobe h4 h2 h1
+.subckt logic vdd vss clk rst_n dec zref1 zref0 cal cal_b rst rst_b strobe chop chop_b h4 h2 h1
 + t7 t6 t5 t4 t3 t2 t1 t0 cal_done
 
 * SAMPLING
@@ -8,12 +8,12 @@ aadc [clk rst_n dec_buf zref1 zref0] [clk_d rst_n_d dec_d zref1_d zref0_d] sampl
 
 * SEQUENCER RTL
 acal [clk_d rst_n_d dec_d zref1_d zref0_d]
-+ [cal_d rst_d strobe_d h4_d h2_d h1_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d done_d] sequencer
++ [cal_d rst_d strobe_d chop_d h4_d h2_d h1_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d done_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/imarc_cal.vvp"]
 
 * DRIVERS
-adac [cal_d rst_d strobe_d h4_d h2_d h1_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d done_d]
-+ [cal_a rst_a strobe_a h4_a h2_a h1_a t7_a t6_a t5_a t4_a t3_a t2_a t1_a t0_a done_a] drive
+adac [cal_d rst_d strobe_d chop_d h4_d h2_d h1_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d done_d]
++ [cal_a rst_a strobe_a chop_a h4_a h2_a h1_a t7_a t6_a t5_a t4_a t3_a t2_a t1_a t0_a done_a] drive
 .model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
 
 * CELL BUFFERS
@@ -22,6 +22,8 @@ xinv_cal cal vss vss vdd vdd cal_b sky130_fd_sc_hd__inv_2
 xbuf_rst rst_a vss vss vdd vdd rst sky130_fd_sc_hd__buf_2
 xinv_rst rst vss vss vdd vdd rst_b sky130_fd_sc_hd__inv_2
 xbuf_strobe strobe_a vss vss vdd vdd strobe sky130_fd_sc_hd__buf_2
+xbuf_chop chop_a vss vss vdd vdd chop sky130_fd_sc_hd__buf_2
+xinv_chop chop vss vss vdd vdd chop_b sky130_fd_sc_hd__inv_2
 xbuf_h4 h4_a vss vss vdd vdd h4 sky130_fd_sc_hd__buf_2
 xbuf_h2 h2_a vss vss vdd vdd h2 sky130_fd_sc_hd__buf_2
 xbuf_h1 h1_a vss vss vdd vdd h1 sky130_fd_sc_hd__buf_2

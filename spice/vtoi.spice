@@ -26,7 +26,7 @@ xdiv_p inp mid vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, loads the 
 xdiv_n inn mid vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, matched to xdiv_p
 
 * BIAS
-xref ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7 $ 10 uA, density shared by all bias sources
+xref ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 $ 5 uA, density shared by all bias sources
 xsrc_p top_p ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=4 nf=8 ad=5.22 as=6.53 pd=38.3 ps=47.9 $ 18 uA, the follower's 12 uA plus the fold's 6 uA
 xsrc_n top_n ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=4 nf=8 ad=5.22 as=6.53 pd=38.3 ps=47.9 $ matched to xsrc_p
 xlsrc_p lift_p ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA, only feeds a gate
