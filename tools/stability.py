@@ -12,8 +12,8 @@ from runs import ROOT, inline, insert_probe, simulate  # noqa: E402
 # subcircuit's instance in the bench)
 OTA_LOOP = ("ota", "imarc_analog", "xota", 3, False, "xdut")
 LOCAL_LOOPS = [
-    ("shunt_p", "vtoi", "xfold_p", 0, True, "xdut.xvtoi"),
-    ("shunt_n", "vtoi", "xfold_n", 0, True, "xdut.xvtoi"),
+    ("shunt_p", "vtoi", "xsh_p", 1, False, "xdut.xvtoi"),
+    ("shunt_n", "vtoi", "xsh_n", 1, False, "xdut.xvtoi"),
     ("tail_1", "core", "xt1", 1, False, "xdut.xcore"),
     ("tail_2", "core", "xt2", 1, False, "xdut.xcore"),
 ]
