@@ -40,10 +40,14 @@ rplus inp_source inp 100
 rminus inn_source inn 100
 
 .control
-save v(rst_n) v(cal_done) v(trim7) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+save v(rst_n) v(cal_done) v(xdut.chop) v(trim7) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 tran 10n 140u 0 10n
 meas tran reset_release when v(rst_n) = 0.9 rise=1
 meas tran done_at when v(cal_done) = 0.9 rise=1
+* The chopper toggles on every clock edge from reset release on, so its 68th rise, at 136.5 us,
+* comes after cal_done; a chop that stops fails these measures and so the run.
+meas tran chop_first when v(xdut.chop) = 0.9 rise=1
+meas tran chop_last when v(xdut.chop) = 0.9 rise=68
 meas tran trim7_end find v(trim7) at=139u
 meas tran trim6_end find v(trim6) at=139u
 meas tran trim5_end find v(trim5) at=139u

@@ -1,4 +1,4 @@
-// Power-up trim search of the IMARC loop zero: sequencer and SAR register.
+// Power-up trim search of the IMARC loop zero: sequencer, SAR register and the input chopper's toggle.
 module imarc_cal (
     input  logic       clk,
     input  logic       rst_n,
@@ -7,6 +7,7 @@ module imarc_cal (
     output logic       cal,
     output logic       rst_int,   // integrator reset
     output logic       strobe,    // latch strobe
+    output logic       chop,      // input chopper, toggled on every clock from reset release on
     output logic [2:0] hold,      // one-hot I_h select for zgen
     output logic [7:0] trim,
     output logic       cal_done
@@ -52,6 +53,14 @@ module imarc_cal (
             if (bit_index != 3'd0)
                 trim[bit_index - 3'd1] <= 1'b1;
         end
+    end
+
+    // CHOPPER
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            chop <= 1'b0;
+        else
+            chop <= !chop;
     end
 
     // OUTPUTS

@@ -2,13 +2,13 @@
 `timescale 1ns / 1ps
 module reset_tb;
 
-    localparam int unsigned OUTPUTS = 15;
+    localparam int unsigned OUTPUTS = 16;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'bx;
     logic       dec = 1'bx;
     logic [1:0] zref = 2'b00;
-    logic       cal, rst_int, strobe, cal_done;
+    logic       cal, rst_int, strobe, chop, cal_done;
     logic [2:0] hold;
     logic [7:0] trim;
     logic [OUTPUTS-1:0] seen_unknown = '0;
@@ -19,7 +19,7 @@ module reset_tb;
 
     task automatic sample();
         logic [OUTPUTS-1:0] outputs;
-        outputs = {cal, rst_int, strobe, hold, trim, cal_done};
+        outputs = {cal, rst_int, strobe, chop, hold, trim, cal_done};
         for (int position = 0; position < OUTPUTS; position++)
             if ($isunknown(outputs[position]))
                 seen_unknown[position] = 1'b1;
