@@ -16,6 +16,26 @@ Well diodes lose current
    p-well junction is now carried as an estimated linear capacitor to vdd, and the deep n-well
    to substrate diode, which only loads vdd, is left out.
 
+Well diodes lose current on a current-fed node
+   Put back on every isolated p-well of the chopped circuit, the pw2dn diode made the two shunts
+   of the V-to-I carry 20.5 and 13.0 uA where both followers carried 11.9 uA, with no input. A
+   diode whose two ends are held by voltage sources leaks about a picoampere, so the loss shows
+   only where a current sets the node. The smallest deck that shows it, at typical with the
+   kit's combined models::
+
+      vdd vdd 0 1.8
+      ib vdd x 12u
+      xm x g 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8
+      vg g 0 0.62
+      xd x vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=224 perim=60
+      .op
+
+   The NMOS then carries 15.99 uA of the 12 uA fed into x, and with a 50 fF capacitor in place
+   of the diode it carries 12.00 uA. The model's series resistance is 900e-12 ohm per unit
+   area, so the diode's inner node hangs on about 4e-12 ohm, and ngspice's voltage tolerance no
+   longer holds KCL there. The junctions stay linear capacitors at the model's 0.25 fF/um^2, and
+   the deep n-well to substrate junction is an estimated 0.1 fF/um^2 capacitor.
+
 d_cosim runs one transient only
    A second ``tran`` or a ``reset`` in a deck with the Icarus co-simulation gives "mismatched
    XSPICE/co-simulator input counts" and the logic outputs stay unknown. Decks that hold the logic
@@ -87,3 +107,20 @@ Linearity read low at 20 % FS
 Bandwidth bench too slow for CI
    Five 40 us segments with a 1.25 ns step ran for more than half an hour. The segments are now
    20 us after a 40 us start at 1 MHz, with a 2.5 ns step.
+
+Chopped circuit
+---------------
+
+Master mirror out of saturation at fast_hot
+   The first master mirror (nfet_01v8 W/L = 1, and pfet_01v8_lvt diode units at 256 um^2)
+   gave C 0.8 % more I_o than the positions at fast_hot, a zero of 0.65 uA. Both stages sat at
+   the edge of saturation: the NMOS pair at 0.21 V of V_DS and the low-V_T diode's cascode at
+   0.12 V, since vcp is set for regular PMOS. The NMOS pair is now wide (W/L = 8) and the PMOS
+   units regular pfet_01v8 at the precise array's overdrive, and the code without mismatch lies
+   within 128 +- 5 at the three corners.
+
+Supply above 400 uA
+   The first cut of the new positions drew 405 uA at a full-scale sine. The OTA's and the
+   V-to-I's reference diodes now run at 5 uA, vcp and vref at 2.5 uA, and the fold current of
+   each shunt loop at 6.4 uA. The precise array's reference was also set for I_o = 20 uA rather
+   than 21 uA. The whole circuit then draws 391 uA.
