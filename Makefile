@@ -3,7 +3,7 @@ CONFIG := signoff/imarc.toml
 RTL := rtl/imarc_cal.sv rtl/imarc_cal_cosim.sv
 VVP := build/rtl/imarc_cal.vvp
 
-.PHONY: all rtl function unit test crossings plots clean
+.PHONY: all rtl function unit test crossings contribution plots clean
 
 all: function
 
@@ -28,10 +28,17 @@ test: rtl unit
 	done
 
 # short benches at the crossings of the ranges, outside CI: fast and hot at the low supply,
-# slow and cold at the high supply
+# slow and cold at the high supply, then slow transistors with low passives and fast ones with
+# high passives
 crossings: rtl
 	signoff sim $(CONFIG) mismatch stability --samples 0 --corner fast_hot --at vdd=1.62
 	signoff sim $(CONFIG) mismatch stability --samples 0 --corner slow_cold --at vdd=1.98
+	signoff sim crossings/imarc_crossings.toml mismatch stability saturation --samples 0 \
+		--corner slow_low_passives,fast_high_passives
+
+# zero spread at slow_cold over 40 seeds, one part's mismatch at a time, outside CI
+contribution:
+	python3 tools/contribution.py slow_cold
 
 # datasheet curves from the logs of the last full run
 plots:

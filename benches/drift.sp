@@ -8,17 +8,33 @@ rplus inp_source inp 100
 rminus inn_source inn 100
 
 .control
-* A reset would bring back the corner's temperature, so the inputs are changed with alter.
+* A reset would bring back the corner's temperature, so the inputs and the chop level are changed
+* with alter. The operating points take the chop source's dc value, which starts high.
 option temp=85
+
+* CHOP HELD HIGH
 alter vplus dc = 0.970711
 alter vminus dc = 0.829289
 op
-let iout_100 = i(vmeter)
-print iout_100
+let iout_100_high = i(vmeter)
+print iout_100_high
 alter vplus dc = 0.921213
 alter vminus dc = 0.878787
 op
-let iout_30 = i(vmeter)
-print iout_30
+let iout_30_high = i(vmeter)
+print iout_30_high
+
+* CHOP HELD LOW
+alter vchop dc = 0
+alter vplus dc = 0.970711
+alter vminus dc = 0.829289
+op
+let iout_100_low = i(vmeter)
+print iout_100_low
+alter vplus dc = 0.921213
+alter vminus dc = 0.878787
+op
+let iout_30_low = i(vmeter)
+print iout_30_low
 .endc
 .end

@@ -11,6 +11,9 @@ rplus inp_source inp 100
 rminus inn_source inn 100
 
 .control
+* The ac runs take their operating point at the chop source's dc level, so the chopper is held
+* high and each pin drives its own follower for both probe runs.
+alterparam chop_level = 1
 alterparam avg_v = 1
 alterparam avg_i = 0
 reset

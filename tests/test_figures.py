@@ -73,34 +73,121 @@ def test_linearity_of_a_falling_output_fails():
 
 
 # MISMATCH
+def mismatch_values(at_100=7e-6, at_30=2.1e-6, **changes):
+    values = {"iout_100_high": at_100, "iout_100_low": at_100, "iout_30_high": at_30, "iout_30_low": at_30,
+              "trim_code": 93.0, "zero_ua": 1.2, "residual_ua": -0.004}
+    return values | changes
+
+
+def test_chop_states_combine_as_rms():
+    # 3 and 4 give 3.536, not their mean 3.5 nor the root of the sum of squares 5
+    assert figures.chopped(3e-6, 4e-6) == pytest.approx(math.sqrt(12.5) * 1e-6)
+    assert figures.chopped(4e-6, 3e-6) == pytest.approx(math.sqrt(12.5) * 1e-6)
+    assert figures.chopped(2.1e-6, 2.1e-6) == pytest.approx(2.1e-6)
+
+
 def test_mismatch_within_and_outside():
-    assert figures.mismatch({"iout_30": 2.1e-6, "iout_100": 7e-6}) == {"error_pct": 0, "within": 1.0}
-    outside = figures.mismatch({"iout_30": 2.1e-6 + 0.15e-6, "iout_100": 7e-6})
+    within = figures.mismatch(mismatch_values())
+    assert within["error_pct"] == pytest.approx(0, abs=1e-12)
+    assert within["within"] == 1.0
+    outside = figures.mismatch(mismatch_values(at_30=2.1e-6 + 0.15e-6))
     assert outside["error_pct"] == pytest.approx(100 * 0.15 / 7)
     assert outside["within"] == 0.0
     # the 30% output is compared with 0.3 of the full-scale output, not the other way round
     assert figures.mismatch_error_pct(7e-6, 2.1e-6) > 100
 
 
+def test_mismatch_combines_unequal_chop_states_in_both_orders():
+    # the mean of 1.9 and 2.3 uA is exactly 0.3 times the full scale, their RMS is 0.136% FS above it
+    expected = 100 * (math.sqrt((1.9e-6 ** 2 + 2.3e-6 ** 2) / 2) - 2.1e-6) / 7e-6
+    for high, low in ((1.9e-6, 2.3e-6), (2.3e-6, 1.9e-6)):
+        found = figures.mismatch(mismatch_values(iout_30_high=high, iout_30_low=low))
+        assert found["error_pct"] == pytest.approx(expected)
+        assert found["error_pct"] == pytest.approx(0.1357, abs=1e-4)
+    for high, low in ((6.5e-6, 7.5e-6), (7.5e-6, 6.5e-6)):
+        full = math.sqrt((6.5e-6 ** 2 + 7.5e-6 ** 2) / 2)
+        found = figures.mismatch(mismatch_values(iout_100_high=high, iout_100_low=low))
+        assert found["error_pct"] == pytest.approx(100 * abs(2.1e-6 - 0.3 * full) / full)
+
+
+def test_mismatch_passes_the_trim_figures():
+    found = figures.mismatch(mismatch_values())
+    assert (found["trim_code"], found["zero_ua"], found["residual_ua"], found["pinned"]) == (93, 1.2, -0.004, 0.0)
+
+
+def test_codes_at_either_end_are_pinned():
+    for code, pinned in ((0, 1.0), (1, 0.0), (128, 0.0), (254, 0.0), (255, 1.0)):
+        assert figures.trim_figures(mismatch_values(trim_code=float(code)))["pinned"] == pinned
+
+
+def test_code_out_of_range_or_fractional_fails():
+    for code in (256.0, -1.0, 93.5):
+        with pytest.raises(figures.FigureError, match="trim code"):
+            figures.trim_figures(mismatch_values(trim_code=code))
+
+
+def test_mismatch_needs_every_value():
+    for name in ("iout_100_high", "iout_100_low", "iout_30_high", "iout_30_low", "trim_code", "zero_ua",
+                 "residual_ua"):
+        values = mismatch_values()
+        del values[name]
+        with pytest.raises(figures.FigureError, match=name):
+            figures.mismatch(values)
+    with pytest.raises(figures.FigureError):
+        figures.mismatch(mismatch_values(zero_ua=math.nan))
+
+
+def test_mismatch_command_prints_the_trim_figures(tmp_path):
+    log = ("trial 128 from 128, dec at 1.79983 V\ncavg_pf = 20.0018\nzero_ua = -1.30892\nresidual_ua = 0.00109609\n"
+           "trim_code = 81\niout_100_high = 7.0550e-06\niout_30_high = 2.1219e-06\n"
+           "iout_100_low = 7.0550e-06\niout_30_low = 2.1219e-06\n")
+    (tmp_path / "run.log").write_text(log)
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "figures.py"), "mismatch"], capture_output=True,
+                          text=True, env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode == 0, done.stderr
+    assert "trim_code = 81\n" in done.stdout and "zero_ua = -1.30892\n" in done.stdout
+    assert "residual_ua = 0.00109609\n" in done.stdout and "pinned = 0\n" in done.stdout
+
+
 # BANDWIDTH
+def readings_with_errors(errors, reference=3.5e-6):
+    """Readings at every step from the error in percent at each step after the first."""
+    return {1: reference} | {frequency: reference * (1 + error / 100)
+                             for frequency, error in zip(figures.BANDWIDTH_STEPS_MHZ[1:], errors)}
+
+
 def test_bandwidth_interpolates_the_first_1pct_step():
-    readings = {1: 3.5e-6, 5: 3.5e-6 * 1.004, 10: 3.5e-6 * 1.016, 15: 3.5e-6 * 1.03, 20: 3.5e-6 * 1.05}
-    assert figures.frequency_for_error_mhz(readings) == pytest.approx(7.5)
+    readings = readings_with_errors([0.1, 0.3, 0.6, 1.4, 2.0, 3.0, 4.0, 5.0])
+    assert figures.frequency_for_error_mhz(readings) == pytest.approx(35.0)
 
 
 def test_bandwidth_counts_a_fall_as_well_as_a_rise():
-    readings = {1: 3.5e-6, 5: 3.5e-6 * 0.996, 10: 3.5e-6 * 0.984, 15: 3.5e-6, 20: 3.5e-6}
-    assert figures.frequency_for_error_mhz(readings) == pytest.approx(7.5)
+    readings = readings_with_errors([-0.1, -0.3, -0.6, -1.4, 0, 0, 0, 0])
+    assert figures.frequency_for_error_mhz(readings) == pytest.approx(35.0)
+
+
+def test_bandwidth_crossing_below_the_first_step():
+    readings = readings_with_errors([1.9, 3, 4, 5, 6, 7, 8, 9])
+    assert figures.frequency_for_error_mhz(readings) == pytest.approx(1 + 9 / 1.9)
+
+
+def test_bandwidth_crossing_at_the_last_step():
+    readings = readings_with_errors([0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 1.3])
+    assert figures.frequency_for_error_mhz(readings) == pytest.approx(75.0)
 
 
 def test_bandwidth_beyond_the_steps_is_the_last_step():
     readings = {frequency: 3.5e-6 for frequency in figures.BANDWIDTH_STEPS_MHZ}
-    assert figures.frequency_for_error_mhz(readings) == 20
+    assert figures.frequency_for_error_mhz(readings) == 80
 
 
 def test_bandwidth_needs_every_step():
-    with pytest.raises(figures.FigureError, match="iout_15"):
-        figures.bandwidth({"iout_1": 1, "iout_5": 1, "iout_10": 1, "iout_20": 1})
+    values = {f"iout_{frequency}": 3.5e-6 for frequency in figures.BANDWIDTH_STEPS_MHZ}
+    del values["iout_50"]
+    with pytest.raises(figures.FigureError, match="iout_50"):
+        figures.bandwidth(values)
+    with pytest.raises(figures.FigureError, match="steps"):
+        figures.frequency_for_error_mhz({frequency: 3.5e-6 for frequency in (1, 5, 10, 15, 20)})
 
 
 # START-UP

@@ -68,14 +68,33 @@ def linearity_error_pct(levels):
 
 
 # MISMATCH
+TRIM_CODES = 256
+
+
+def chopped(high, low):
+    """DC output with the chopper running, from one operating point in each chop state.
+
+    The loop averages the squared current over the two states, so the output is their RMS.
+    """
+    return math.sqrt((high ** 2 + low ** 2) / 2)
+
+
 def mismatch_error_pct(at_30, at_100):
     if at_100 <= 0:
         raise FigureError(f"the output at full-scale DC is {at_100:g} A")
     return abs(at_30 - 0.3 * at_100) / at_100 * 100
 
 
+def trim_figures(values):
+    """The searched code, the zero-input residuals at code 128 and at that code, and whether the code is at an end."""
+    code, zero, residual = need(values, "trim_code", "zero_ua", "residual_ua")
+    if code != int(code) or not 0 <= code < TRIM_CODES:
+        raise FigureError(f"the trim code is {code:g}, not a whole number from 0 to {TRIM_CODES - 1}")
+    return {"trim_code": code, "zero_ua": zero, "residual_ua": residual, "pinned": float(code in (0, TRIM_CODES - 1))}
+
+
 # BANDWIDTH
-BANDWIDTH_STEPS_MHZ = (1, 5, 10, 15, 20)
+BANDWIDTH_STEPS_MHZ = (1, 10, 20, 30, 40, 50, 60, 70, 80)
 
 
 def frequency_for_error_mhz(readings, limit_pct=1.0):
@@ -83,6 +102,8 @@ def frequency_for_error_mhz(readings, limit_pct=1.0):
 
     Where no step moves that far, the highest step is returned: the figure is then a lower bound.
     """
+    if set(readings) != set(BANDWIDTH_STEPS_MHZ):
+        raise FigureError(f"the bandwidth needs the steps {BANDWIDTH_STEPS_MHZ} MHz, not {sorted(readings)}")
     reference = readings[BANDWIDTH_STEPS_MHZ[0]]
     if reference <= 0:
         raise FigureError(f"the output at 1 MHz is {reference:g} A")
@@ -212,9 +233,10 @@ def linearity(values):
 
 
 def mismatch(values):
-    at_30, at_100 = need(values, "iout_30", "iout_100")
+    at_100 = chopped(*need(values, "iout_100_high", "iout_100_low"))
+    at_30 = chopped(*need(values, "iout_30_high", "iout_30_low"))
     error = mismatch_error_pct(at_30, at_100)
-    return {"error_pct": error, "within": float(error <= MISMATCH_LIMIT_PCT)}
+    return {"error_pct": error, "within": float(error <= MISMATCH_LIMIT_PCT), **trim_figures(values)}
 
 
 def bandwidth(values):
