@@ -26,9 +26,11 @@ vground vss 0 0
 ibias vdd ibias 10u
 
 * CLOCK, RESET AND PINS
+* rst_n rises 20 us after power-up. The precise mirrors start from an operating point with the
+* logic's outputs unknown, and a release after 2 us moved the first decision by 2 LSB at slow_cold.
 vclock clk_source 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
 rclock clk_source clk 50
-vreset rst_source 0 pwl(0 0 2.2u 0 2.21u {vdd})
+vreset rst_source 0 pwl(0 0 20.2u 0 20.21u {vdd})
 rreset rst_source rst_n 50
 rzref1 zref1 vss 1k
 rzref0 zref0 vss 1k
@@ -41,20 +43,20 @@ rminus inn_source inn 100
 
 .control
 save v(rst_n) v(cal_done) v(xdut.chop) v(trim7) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 10n 140u 0 10n
+tran 10n 158u 0 10n
 meas tran reset_release when v(rst_n) = 0.9 rise=1
 meas tran done_at when v(cal_done) = 0.9 rise=1
 * The chopper toggles on every clock edge from reset release on, so its 68th rise, at 136.5 us,
 * comes after cal_done; a chop that stops fails these measures and so the run.
 meas tran chop_first when v(xdut.chop) = 0.9 rise=1
 meas tran chop_last when v(xdut.chop) = 0.9 rise=68
-meas tran trim7_end find v(trim7) at=139u
-meas tran trim6_end find v(trim6) at=139u
-meas tran trim5_end find v(trim5) at=139u
-meas tran trim4_end find v(trim4) at=139u
-meas tran trim3_end find v(trim3) at=139u
-meas tran trim2_end find v(trim2) at=139u
-meas tran trim1_end find v(trim1) at=139u
-meas tran trim0_end find v(trim0) at=139u
+meas tran trim7_end find v(trim7) at=157u
+meas tran trim6_end find v(trim6) at=157u
+meas tran trim5_end find v(trim5) at=157u
+meas tran trim4_end find v(trim4) at=157u
+meas tran trim3_end find v(trim3) at=157u
+meas tran trim2_end find v(trim2) at=157u
+meas tran trim1_end find v(trim1) at=157u
+meas tran trim0_end find v(trim0) at=157u
 .endc
 .end

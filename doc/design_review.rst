@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the
 plan. Each finding below was worked through as a concrete case at the worst corner. A second review
-of the plan added the cases D1 to D3. The table keeps what was found, what was changed, and which
+of the plan added the cases D1 to D3, and the reviews of the chopped circuit added R11 to R20. R21
+was found while the chopped circuit was built, by the contribution run. The table keeps what was found, what was changed, and which
 bench or run now covers it. Rows in signoff/pending say where a covering run is not built yet or
 still fails.
 
@@ -32,8 +33,8 @@ still fails.
      - serious
      - NMOS followers (nfet_01v8_lvt) at a 0.9 V common mode; pfet_01v8_lvt in the zgen
        transconductor, the OTA input pair and the V-to-I sources.
-     - The crossing runs of ``make crossings``, recorded in doc/recorded_runs.rst; a saturation
-       report of every device is not built yet (pending).
+     - The crossing runs of ``make crossings``, recorded in doc/recorded_runs.rst, and the own row
+       saturation (saturation bench), which is missed at fast_hot (pending).
    * - R3
      - The zref pedestal and the zero-input state: zref = 10 % adds 1.47 % FS at 30 % DC, and with a
        negative trim residual the loop has no equilibrium at zero input, so vavg winds up.
@@ -53,8 +54,8 @@ still fails.
      - serious
      - The calibration bench runs the logic and the deck's own search on the same circuit and corner
        and prints their difference. The model will take the transistors' code and residual.
-     - Calibration bench, code_difference 0 at the three corners. Over six seeds at slow_cold the
-       codes differ by up to 3 LSB (doc/recorded_runs.rst), which is open; the model is pending.
+     - Own rows calibration_code and calibration_code_seeds on the calibration bench; the model is
+       pending.
    * - R6
      - The I_z copies: a ratio error between the I_z in C and the 2 I_z sunk from sum leaves an
        output offset of I_o delta / 2 that calibration cannot see.
@@ -72,7 +73,8 @@ still fails.
        1.1 % FS sigma on the mismatch row.
      - serious
      - Cascoded pfet_01v8_lvt sources of 320 um^2 each, with about 0.34 V of overdrive.
-     - Mismatch row; the 40-seed run of vtoi alone is kept outside CI.
+     - Mismatch row. The input chopper now cancels the offset's cross term, and the contribution
+       run puts the V-to-I's share of the zero at 0.01 uA sigma.
    * - R9
      - The OTA's offset and the decision window: comparing vavg with vref turns a 5 mV OTA offset
        into a false residual.
@@ -89,21 +91,95 @@ still fails.
        calibrated at -20 C and used at 85 C keeps 0.41 uA of residual, which zeroes inputs below
        29 % FS or reads 20 % FS as 35 %.
      - serious
-     - Not fixed yet. Without mismatch the zero already moves by 8.4 % FS from -20 to 85 C (drift
-       bench, first attempt in doc/attempts.rst), because
-       the systematic offset that the trim cancels comes from several bias paths with different
-       temperature laws. Those paths must share one reference, and the DAC's reference must then
-       follow the loop's 1/T law.
+     - Every I_o of the loop now comes from one precise array less copies of the same two shunt
+       currents, so the code without mismatch stays within 128 +- 5 at the corners and at -20 and
+       85 C. The DAC's reference does not yet follow the loop's 1/T law, so the datasheet asks for
+       a new calibration after a large change of temperature.
      - Row trim_temperature (drift bench): search at -20 C, read at 85 C; open in signoff/pending.
    * - D2
      - The mismatch budget left out the position mirrors.
      - serious
-     - Ratio errors of the copies multiply each half's product and so act as a gain error, which
-       the 30 % against 100 % comparison removes. They still spread the zero, and with the core's
-       own spread 10 of 40 seeds saturate the DAC. Not fixed yet.
+     - The positions now take their signal through NMOS copies of the shunts under precise PMOS
+       sources (R17). The contribution run gives the position sinks 0.36 uA sigma of the zero.
      - Mismatch row; open in signoff/pending.
    * - D3
      - zgen with G_z = 5 uS needs 1.4 V of vavg swing for full scale, more than a 1.62 V supply gives.
      - serious
      - G_z of 15 to 20 uS with a pfet_01v8_lvt transconductor, so full scale needs about 0.4 V.
      - Loop and function benches at the three corners.
+   * - R11
+     - One copy array cannot be both the precise balance (k needs units matched to about 0.2 %) and
+       the fast position mirror (a 250 MHz pole).
+     - serious
+     - The positions take their signal through NMOS copies of the shunts. C and the reference come
+       from a slow master cell whose gates never carry I_x.
+     - Mismatch row and bandwidth row; contribution run in doc/recorded_runs.rst.
+   * - R12
+     - The zero-spread target against the bandwidth row: a bigger loop costs the 1 % point.
+     - serious
+     - The loop keeps 37.5 um^2 and the spread bound is 1.4 uA sigma, taken from the residuals of
+       all 40 seeds.
+     - Own row zero_spread (mismatch.zero_ua, sigma over 40 seeds at slow_cold); the bandwidth
+       bench now steps to 80 MHz so that the 1 % point shows at every corner.
+   * - R13
+     - The chopper's flip loss moves the bandwidth figure with a phase nobody chose.
+     - serious
+     - Benches that chop take the chop edges from the 1 MHz reference's time base; the bandwidth
+       bench keeps the flips on the reference's zero crossings.
+     - Bandwidth row. The flip loss on its own is not a recorded run yet (pending).
+   * - R14
+     - A deck search two codes from the logic's fails the mismatch row on its own.
+     - serious
+     - The deck search replays the logic: the trial code switched through the kit cells at the
+       reset edge, the latch strobed 15 clocks later, the decision read from dec, the chopper
+       running.
+     - Own rows calibration_code (three corners) and calibration_code_seeds (six seeds at
+       slow_cold).
+   * - R15
+     - The loop's zero scales as 1/T while the trim current does not.
+     - minor
+     - A large change of temperature needs a new calibration through rst_n; the datasheet says so.
+       A DAC reference that follows 1/T is later work.
+     - Own row trim_temperature without mismatch. The six-seed cold-to-hot run is not recorded yet
+       (pending).
+   * - R16
+     - A filtered gate for the precise array cancels much of the signal.
+     - serious
+     - C and the reference come only from the master cell, in which I_x cancels as a current.
+     - Function and linearity rows at the three corners.
+   * - R17
+     - Shared fast PMOS diodes put the spread over its bound.
+     - serious
+     - No PMOS mirror in the signal path: each position is a precise PMOS source less an NMOS
+       shunt copy.
+     - Mismatch row; contribution run (the position sinks give 0.36 uA sigma).
+   * - R18
+     - A PMOS mirror in the signal path misses 10 MHz at fast_hot.
+     - serious
+     - As R17.
+     - Bandwidth row.
+   * - R19
+     - NMOS sinks under PMOS sources at I_b = 20 uA break the supply limit.
+     - serious
+     - Shunts at 12 uA, one master cell mirrored into C and the reference.
+     - Supply row (391 uA at a full-scale sine, schematic, in the lead's transient at typical; the
+       CI figure is in the README).
+   * - R20
+     - The two chains drift apart through output conductance between the corners.
+     - serious
+     - Every diode and copy of both chains is cascoded, and the master mirror is wide enough to
+       stay saturated at fast_hot.
+     - Own rows trim_centre and trim_centre_temperature: the code without mismatch within
+       128 +- 8 at the three corners and at -20 and 85 C.
+   * - R21
+     - The master cell's ratio to the positions reaches the zero with a lever of 4 I_o (80 uA),
+       because C1, C2 and the reference all scale with it. Its shunt copies are a few fingers of
+       the fast shunt, so at slow_cold a master with one finger a side (I_P/4) gave 1.47 uA sigma
+       on its own, and the whole zero 1.77 uA sigma.
+     - serious
+     - Two fingers a side (a master at I_P/2 and I_o/2), and larger precise units and master
+       mirror, which brings the zero to 1.39 uA sigma. The master's sinks still give 1.04 uA of
+       it. A further cut needs either larger shunt fingers, which slow the V-to-I, or a master
+       taken from the follower's bias sources, which changes the plan and needs its review.
+     - Contribution run (``make contribution``) and the own row zero_spread.
+

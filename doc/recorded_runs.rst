@@ -4,8 +4,57 @@ Recorded runs outside CI
 Runs that are too long or too wide for CI are kept here with the command that made them. All
 figures are from the schematic with estimated wire loads, on the tree of the commit named.
 
+Contribution to the zero spread
+-------------------------------
+
+``make contribution`` on commit ac30fe9 runs the same 40 mismatch seeds at slow_cold once with every
+block's mismatch and once for each part with the mismatch of every other transistor removed (a
+very large ``mult``). Each run reads the residual into sum at code 128 and zero input, with sum
+held at vref by an analysis probe, so the figure is the zero that the trim has to span.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch kept in
+     - Zero sigma (uA)
+   * - every block
+     - 1.39
+   * - loop devices
+     - 0.88
+   * - loop cascodes
+     - 0.08
+   * - precise array, positions
+     - 0.07
+   * - precise array, master unit
+     - 0.22
+   * - position sinks
+     - 0.36
+   * - master sinks (two shunt fingers a side)
+     - 1.04
+   * - master NMOS mirror
+     - 0.34
+   * - master PMOS mirror
+     - 0.24
+   * - vtoi
+     - 0.01
+   * - bias
+     - 0.00
+   * - trimdac
+     - 0.03
+   * - zgen, ota, integ, latch
+     - 0.00
+
+The bound is 1.4 uA sigma. The master cell's sinks dominate, because the master's ratio to the
+positions moves the zero with a lever of 4 I_o (design review R21). With one finger a side (the
+first build of the master) they gave 1.47 uA and the whole zero 1.77 uA. The V-to-I no longer
+counts, since its shunt errors are common to the copies of each shunt and the chopper removes
+its offset's cross term.
+
 Crossings of the ranges
 -----------------------
+
+These runs are of the first cut and have not been repeated on the chopped circuit. ``make
+crossings`` now also runs the passive crossings from crossings/imarc_crossings.toml.
 
 ``make crossings`` on commit d856f50 runs the mismatch and stability benches (without mismatch
 samples) with fast transistors at 85 C on the low supply, and with slow transistors at -20 C on the

@@ -191,7 +191,7 @@ def test_bandwidth_needs_every_step():
 
 
 # START-UP
-def exponential(tau, final=0.707e-6, start=0.0, end=1500e-6, step=500e-6):
+def exponential(tau, final=0.707e-6, start=0.0, end=1100e-6, step=figures.STARTUP_STEP):
     times = [index * 1e-6 for index in range(int(end / 1e-6) + 1)]
     return times, [start if time <= step else final + (start - final) * math.exp(-(time - step) / tau) for time in times]
 
@@ -207,8 +207,8 @@ def test_slower_record_settles_later():
 
 
 def test_unsettled_record_fails():
-    times = [index * 1e-6 for index in range(1501)]
-    ramp = [max(0.0, time - 500e-6) * 7e-3 for time in times]
+    times = [index * 1e-6 for index in range(1101)]
+    ramp = [max(0.0, time - figures.STARTUP_STEP) * 7e-3 for time in times]
     with pytest.raises(figures.FigureError, match="not settled"):
         figures.settling_us(times, ramp)
 

@@ -118,7 +118,7 @@ def frequency_for_error_mhz(readings, limit_pct=1.0):
 
 
 # START-UP
-STARTUP_STEP = 500e-6
+STARTUP_STEP = 50e-6
 STARTUP_BAND = 0.01 * FULL_SCALE_RMS
 
 

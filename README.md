@@ -5,15 +5,18 @@ with channels up to 10 MHz wide. It turns a differential input of up to 200 mV p
 current equal to the input's RMS value (7.071 uA at a full-scale sine) without a rectifier. A balanced
 V-to-I stage feeds a doubled translinear loop of subthreshold nfet_01v8 devices in isolated p-wells,
 and an integrating OTA closes the loop so that the output current is the root of the mean square.
-At power-up a successive-approximation search in SystemVerilog trims the loop's zero through an
-8-bit current DAC. The principle is version I of Wassenaar et al., "New Techniques for High-Frequency
+Every I_o of the loop is a precise PMOS source less an NMOS copy of the V-to-I's shunt currents, so
+they all follow one geometric ratio. An input chopper swaps the two follower gates on every clock,
+which cancels the cross term of the V-to-I's offset. At power-up a successive-approximation search
+in SystemVerilog trims the loop's zero through an 8-bit current DAC. The principle is version I of Wassenaar et al., "New Techniques for High-Frequency
 RMS-to-DC Conversion Based on a Multifunctional V-to-I Convertor" (IEEE JSSC, 1988), Section III-A.
 
 ```
-  inp ─┐                 pa1 pb1 pa2 pb2                c1 c2 (I_o + I_z)
+  inp ─┐            ctl_p ctl_n                             c1 c2 (I_o + I_z)
   inn ─┴─ vtoi ──────────► core (A·B = C·D, x2) ◄──────────────┐
-          (R_c 20 kohm,      │ D drains                        │
-           divider in cal)   ▼                                 │
+          (R_c 20 kohm,      │ precise array less shunt copies │
+           divider in cal,   │ master cell for C and 2 I_o     │
+           chopper)          ▼ D drains                        │
                       sum ◄── 2 I_o (bias)                     │
                        │  └──► 2 I_z sunk (zgen)               │
                integ (C_avg 20 pF, reset)                      │
@@ -22,7 +25,7 @@ RMS-to-DC Conversion Based on a Multifunctional V-to-I Convertor" (IEEE JSSC, 19
                        │                    └──► iout = I_z
                 latch (vavg against sum)
                        │ dec
-          logic (SAR, d_cosim) ── trim[7:0] ──► trimdac ──► pa1, pa2
+          logic (SAR, chop, d_cosim) ── trim[7:0] ──► trimdac ──► pa1, pa2
 ```
 
 ## Results
@@ -65,7 +68,7 @@ in SIGNOFF OPEN. The calibration bench also prints the logic's code against the 
 | inp, inn | input | differential signal, common mode 0.9 V +- 0.05 V |
 | iout | output | I_z sourced into the load, 0 to 1.0 V |
 | ibias | input | 10 uA into the pin |
-| clk | input | 1 MHz calibration clock |
+| clk | input | 1 MHz clock; calibration runs on it, and the input chopper needs it to keep running in operation |
 | rst_n | input | low resets the logic; its rising edge starts calibration |
 | zref[1:0] | input | static; I_h = 0, 2.5, 5 or 10 % FS held during calibration, after which the output follows sqrt(mean(I_x^2) + I_h^2). 00 is the accurate setting |
 | cal_done | output | high once the trim code is set, 129 cycles after reset |
@@ -83,6 +86,8 @@ that failed is listed in signoff/pending. The kit is read from $PDK_ROOT/sky130A
 - `make test` is what CI runs: the unit tests of the bench scripts, then `signoff run` on every
   configuration in signoff/.
 - `make crossings` runs the short benches at the crossings of the ranges, outside CI.
+- `make contribution` ranks the parts of the circuit by their share of the zero spread at slow_cold
+  over 40 mismatch seeds, outside CI.
 - `make plots` draws the datasheet's curves from the logs of the last full run (it needs matplotlib).
 
 ## Layout of the repository
@@ -95,4 +100,5 @@ that failed is listed in signoff/pending. The kit is read from $PDK_ROOT/sky130A
 | tools/ | bench scripts that turn what a deck printed into figures, and the command benches |
 | tests/ | unit tests of the bench scripts, and planted faults (tests/faults/) |
 | signoff/ | sign-off configuration, the locked limits, and the list of open items |
+| crossings/ | a configuration for the passive crossings, kept out of signoff/ so that CI does not run it |
 | doc/ | datasheet with its plots, design review, design failures, attempts at unmet rows, recorded runs |
