@@ -17,6 +17,11 @@ Mismatch (at least 38 of 40 seeds within 2 % FS at slow_cold)
    within 2 % FS (share 0.625). The next attempt is to cancel the offset's cross term rather than
    to shrink it, for example by swapping the input polarity at half the clock rate, which needs a
    review of the architecture first.
+3. Chopped circuit: input chopper, every I_o from the precise array less NMOS copies of the shunts,
+   a master cell at I_P/2 with two shunt fingers a side, and the deck's search replaying the logic.
+   The contribution run (doc/recorded_runs.rst) puts the zero at 1.39 uA sigma, with the master
+   cell's shunt fingers giving 1.04 uA of it. The figure of the row is the CI run's, in the
+   README.
 
 Trim against temperature (own row, at most 2 % FS)
 --------------------------------------------------
@@ -27,3 +32,26 @@ Trim against temperature (own row, at most 2 % FS)
 2. Folded V-to-I stage. ``signoff run signoff/imarc.toml``: 30.0 % FS, the 30 % input reads zero at
    85 C, so the zero moved the other way and into the dead zone. The systematic offsets must be
    removed first, so that the trim only cancels mismatch.
+3. Chopped circuit. ``signoff sim signoff/imarc.toml drift --corner slow_cold``: 2.16 % FS with the
+   master cascodes on the follower gates, and 1.58 % FS (met) once they sit on the input common
+   mode. The code without mismatch moves by about one LSB from -20 to 85 C.
+
+Bandwidth (at least 10 MHz at every corner)
+-------------------------------------------
+
+The first cut met the row (20 MHz or more, the bench's last step). The chopped circuit misses it at
+fast_hot.
+
+1. Chopped circuit as built, comp network of the shunt loops unchanged (140 fF and 3.9 kohm).
+   ``signoff sim signoff/imarc.toml bandwidth --corner fast_hot``: 5.27 MHz (typical 50 MHz). An
+   AC run of one position sink's current at fast_hot loses 1.5 % at 10 MHz. The shunt gate now
+   carries the shunt, two position sinks and two master fingers a side (26 fingers of 4 x 1 um)
+   at 12 uA, where the first cut had 96 um^2 at 19.6 uA.
+2. Comp capacitor of the shunt loops cut to 6 x 6 um. The AC run at fast_hot loses 1.1 % at
+   10 MHz, and ``signoff sim ... stability`` gives a shunt loop margin of 53.9 deg at slow_cold,
+   below the 55 deg row, so the change was not kept. Moving the fold current from 6.4 to 12.8 uA
+   left the AC loss unchanged, so the top node is not the limit.
+
+The shunt gate's capacitance is set by the copies' area, which the zero spread needs, and its
+transconductance by I_b, which the supply limit holds near 12 uA. The three rows cannot all be
+met with the copies on the shunt gate (design review R22).

@@ -9,12 +9,21 @@ translinear loop of subthreshold nfet_01v8 devices, and an integrating OTA adjus
 current I_z until the loop's residual averages to zero, so that I_z = sqrt(mean(I_x^2)). There is
 no rectifier in the signal path.
 
+Every I_o of the loop is a precise PMOS source less an NMOS copy of the V-to-I's shunt currents,
+and C and the 2 I_o reference come from a master cell of the same structure in which I_x cancels
+as a current. An input chopper swaps the follower gates on every rising clock edge, so the cross
+term of the V-to-I's offset averages out on C_avg.
+
 At power-up the input is disconnected and the loop's zero is trimmed by an 8-bit current DAC. The
 search takes 129 cycles of a 1 MHz clock after the rising edge of rst_n, and cal_done then goes
-high. The output is valid once the averaging loop has settled, within 1 ms of a step from zero input.
+high. rst_n must stay low for at least 20 us after the supply and ibias are up, so that the
+precise mirrors have settled before the first decision. The output is valid once the averaging
+loop has settled, within 1 ms of a step from zero input.
 
-Every figure below is from the schematic with estimated wire loads, from the CI run named in the
-README (``bash .ci/run`` on a fresh clone). No block is drawn yet.
+Every figure below is from the schematic with estimated wire loads. The figures of the chopped
+circuit come from the CI run named in the README (``bash .ci/run`` on a fresh clone) where the
+table says so; the others are from the first cut and will be redrawn from the next run. No block
+is drawn yet.
 
 Operating conditions
 --------------------
@@ -116,7 +125,13 @@ Both plots are written by ``tools/plots.py`` (``make plots``) from the logs of t
 Known limits
 ------------
 
-- The trim is set once. The zero drifts with temperature, so an output read far from the
-  calibration temperature can be several % FS off at small inputs.
+- clk must keep running in operation. If it stops, the chopper rests in one state and the cross
+  term of the V-to-I's offset comes back on a DC input.
+- An input with a component at an odd harmonic of the chop frequency (500 kHz) correlates with the
+  chopping, and its cross term does not average out. A tone exactly at 500 kHz keeps up to 2/pi of
+  the unchopped cross term, and a tone 1 kHz away makes the output wobble at 1 kHz.
+- The trim is set once, and the DAC's current does not follow the loop's 1/T law. A large change
+  of temperature after calibration needs a new calibration through rst_n. Without mismatch, a trim
+  searched at -20 C and read at 85 C leaves 1.58 % FS at a 30 % FS input (drift bench, slow_cold).
 - zref other than 00 leaves a pedestal: the output follows sqrt(mean(I_x^2) + I_h^2).
 - The mismatch yield is below the specification's; see signoff/pending.

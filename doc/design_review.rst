@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the
 plan. Each finding below was worked through as a concrete case at the worst corner. A second review
 of the plan added the cases D1 to D3, and the reviews of the chopped circuit added R11 to R20. R21
-was found while the chopped circuit was built, by the contribution run. The table keeps what was found, what was changed, and which
+and R22 were found while the chopped circuit was built, by the contribution run and the bandwidth
+bench. The table keeps what was found, what was changed, and which
 bench or run now covers it. Rows in signoff/pending say where a covering run is not built yet or
 still fails.
 
@@ -182,4 +183,16 @@ still fails.
        it. A further cut needs either larger shunt fingers, which slow the V-to-I, or a master
        taken from the follower's bias sources, which changes the plan and needs its review.
      - Contribution run (``make contribution``) and the own row zero_spread.
+   * - R22
+     - The shunt gate carries the shunt and every copy of it (two position sinks and two master
+       fingers a side, 26 fingers of 4 x 1 um) at 12 uA. At fast_hot its transconductance falls
+       with temperature, and one position sink's current loses 1.5 % at 10 MHz in an AC run; the
+       bandwidth bench gives 5.27 MHz. Less compensation takes the shunt loop's margin below
+       55 deg at slow_cold, and smaller copies or fewer master fingers widen the zero spread
+       (R21), while more shunt current breaks the supply limit (R19).
+     - serious
+     - Not fixed. The three rows meet at the shunt gate, so the plan needs a review: for example a
+       master cell taken from the follower's bias sources (off the shunt gate), or a V-to-I whose
+       shunt current does not also set I_o.
+     - Bandwidth row (open in signoff/pending), zero_spread row, local phase margin and supply rows.
 

@@ -124,3 +124,18 @@ Supply above 400 uA
    V-to-I's reference diodes now run at 5 uA, vcp and vref at 2.5 uA, and the fold current of
    each shunt loop at 6.4 uA. The precise array's reference was also set for I_o = 20 uA rather
    than 21 uA. The whole circuit then draws 391 uA.
+
+Master cascodes out of saturation at fast_hot
+   With their gates on the follower gates, the master cell's cascodes followed a large input at
+   0.95 V of common mode, and at fast_hot they lost 50 mV of saturation (saturation bench). A
+   narrower master mirror raised mast but took its own diode out of saturation instead (-41 mV).
+   The cascodes now sit on the input common mode (the divider midpoint), where the two sides'
+   V_DS errors cancel to first order, and the master mirror runs at W/L = 4 with wider cascodes.
+   The least margin is 19 mV at fast_hot.
+
+First decision of the logic off by two codes
+   With rst_n released 2.2 us after the simulated power-up, the logic kept bit 7 at slow_cold
+   without mismatch (code 128) where the deck's search found 126. The precise mirrors start from
+   an operating point with the logic's outputs unknown and were still settling during the first
+   integration. With rst_n released 20 us after power-up both give 126, so the benches hold
+   rst_n low for 20 us, and the datasheet asks for that much after supply and bias are up.
