@@ -51,6 +51,11 @@ fast_hot.
    10 MHz, and ``signoff sim ... stability`` gives a shunt loop margin of 53.9 deg at slow_cold,
    below the 55 deg row, so the change was not kept. Moving the fold current from 6.4 to 12.8 uA
    left the AC loss unchanged, so the top node is not the limit.
+3. Every finger on the shunt gate at half the length (4 x 0.5 um: the shunts, the position sinks
+   and the master fingers), comp network unchanged. The AC run of a position sink loses 0.08 % at
+   10 MHz at fast_hot and peaks by 0.47 % at slow_cold, but the zero spread on ``python3
+   tools/contribution.py slow_cold`` grows to 1.91 uA sigma against the 1.4 uA bound, so the change
+   was not kept.
 
 The shunt gate's capacitance is set by the copies' area, which the zero spread needs, and its
 transconductance by I_b, which the supply limit holds near 12 uA. The three rows cannot all be
