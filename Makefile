@@ -3,7 +3,7 @@ CONFIG := signoff/imarc.toml
 RTL := rtl/imarc_cal.sv rtl/imarc_cal_cosim.sv
 VVP := build/rtl/imarc_cal.vvp
 
-.PHONY: all rtl function unit test crossings contribution plots clean
+.PHONY: all rtl function unit test crossings contribution plots layout clean
 
 all: function
 
@@ -43,6 +43,13 @@ contribution:
 # datasheet curves from the logs of the last full run
 plots:
 	python3 tools/plots.py build/signoff/imarc/spec doc/plots
+
+# loop of the core: GDS, DRC in Magic's full rules and LVS against spice/loop.spice, in build/layout
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/loop.tcl
+	cd build/layout && netgen -batch lvs "loop_lvs.spice loop" "$(CURDIR)/spice/loop.spice loop" \
+		$(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl lvs.out
+	grep -q "Final result: Circuits match uniquely" build/layout/lvs.out
 
 clean:
 	rm -rf build
