@@ -1,4 +1,4 @@
-.subckt core vdd vss ctl_p ctl_n gate_p gate_n mid ib vcp vref pa1 pa2 c1 c2 sum
+.subckt core vdd vss ctl_p ctl_n gate_p gate_n ib vcp vref pa1 pa2 c1 c2 sum
 
 * PRECISE ARRAY
 * One unit is 8 uA. Positions take four units as m copies, so each keeps the unit's own
@@ -31,26 +31,27 @@ XKb2 pb2 gate_p sb2 sb2 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.
 * MASTER CELL
 * Two fingers of each shunt take (I_b - I_x)/4 + (I_b + I_x)/4, so I_x cancels as a current and
 * the master carries I_o/2 with no signal. Its ratio to the positions reaches the zero with a
-* lever of 4 I_o, which is why it is not smaller.
+* lever of 4 I_o, which is why it is not smaller. Its cascodes must be follower replicas: on the
+* input common mode, the two sides' V_DS errors left a term in mean(I_x^2) that cost 3.9 % of gain.
 XSMP smp ctl_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2 $ two shunt fingers
-XKMP mast mid smp smp sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2 $ two follower fingers on the input common mode
+XKMP mast gate_p smp smp sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2 $ two follower fingers
 XSMN smn ctl_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2 $ two shunt fingers
-XKMN mast mid smn smn sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2 $ as XKMP
+XKMN mast gate_n smn smn sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2 $ two follower fingers
 
 * MASTER MIRROR
 * Slow and large, because every I_o of C and the reference hangs on it. vref holds the NMOS
-* cascodes so the diode and its copy see the same V_DS.
-XMD md mast vss vss sky130_fd_pr__nfet_01v8 w=44 l=11 nf=11 ad=6.38 as=7.54 pd=47.2 ps=55.8 $ 10 uA, 484 um^2, overdrive enough to lift mast over the master cascodes
-XKMD mast vref md vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ cascode
-XMC mc mast vss vss sky130_fd_pr__nfet_01v8 w=44 l=11 nf=11 ad=6.38 as=7.54 pd=47.2 ps=55.8 $ as XMD
-XKMC cg vref mc vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ as XKMD
-* Regular units at the array's overdrive, so vcp holds them at the array's V_SD. Each is 256 um^2,
+* cascodes so the diode and its copy see the same V_DS, and the wide cascodes leave the pair room.
+XMD md mast vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.5 $ 10 uA, 800 um^2 at W/L = 2, which lifts mast over the master cascodes at fast_hot
+XKMD mast vref md vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ cascode
+XMC mc mast vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.5 $ as XMD
+XKMC cg vref mc vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ as XKMD
+* Regular units at the array's overdrive, so vcp holds them at the array's V_SD. Each is 484 um^2,
 * so R holds to C1 + C2 within about 0.2 %.
-XPD ud cg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 m=2 mult=2 $ two diode units, 5 uA each
+XPD ud cg vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=11 nf=11 ad=6.38 as=7.54 pd=47.2 ps=55.8 m=2 mult=2 $ two diode units, 5 uA each
 XKD cg vcp ud vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ cascode
-XPC1 uc1 cg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 m=4 mult=4 $ I_o into C1
-XPC2 uc2 cg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 m=4 mult=4 $ I_o into C2
-XPS us cg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 m=8 mult=8 $ 2 I_o into sum
+XPC1 uc1 cg vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=11 nf=11 ad=6.38 as=7.54 pd=47.2 ps=55.8 m=4 mult=4 $ I_o into C1
+XPC2 uc2 cg vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=11 nf=11 ad=6.38 as=7.54 pd=47.2 ps=55.8 m=4 mult=4 $ I_o into C2
+XPS us cg vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=11 nf=11 ad=6.38 as=7.54 pd=47.2 ps=55.8 m=8 mult=8 $ 2 I_o into sum
 XKC1 c1 vcp uc1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ cascode
 XKC2 c2 vcp uc2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ cascode
 XKS sum vcp us vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ cascode

@@ -4,8 +4,8 @@
 .subckt imarc_analog vdd vss inp inn iout ibias cal cal_b rst rst_b strobe chop chop_b h4 h2 h1
 + t7 t6 t5 t4 t3 t2 t1 t0 dec
 xbias vdd vss ibias vref vcp ib_vtoi ib_ota ib_zgen ib_dac ib_core bias
-xvtoi vdd vss inp inn cal cal_b chop chop_b ib_vtoi ctl_p ctl_n gate_p gate_n mid vtoi
-xcore vdd vss ctl_p ctl_n gate_p gate_n mid ib_core vcp vref pa1 pa2 c1 c2 sum core
+xvtoi vdd vss inp inn cal cal_b chop chop_b ib_vtoi ctl_p ctl_n gate_p gate_n vtoi
+xcore vdd vss ctl_p ctl_n gate_p gate_n ib_core vcp vref pa1 pa2 c1 c2 sum core
 xota vdd vss vref sum vavg ib_ota ota
 xinteg vdd vss vavg sum rst rst_b integ
 xzgen vdd vss vavg cal cal_b h1 h2 h4 ib_zgen c1 c2 sum iout zgen
@@ -19,7 +19,6 @@ cw_ctl_p ctl_p vss 30f
 cw_ctl_n ctl_n vss 30f
 cw_gate_p gate_p vss 30f
 cw_gate_n gate_n vss 30f
-cw_mid mid vss 20f
 cw_c1 c1 vss 25f
 cw_c2 c2 vss 25f
 cw_sum sum vss 40f

@@ -1,4 +1,4 @@
-.subckt vtoi vdd vss inp inn cal cal_b chop chop_b ib ctl_p ctl_n gate_p gate_n mid
+.subckt vtoi vdd vss inp inn cal cal_b chop chop_b ib ctl_p ctl_n gate_p gate_n
 
 * INPUT SWITCHES
 xsw_pn in_p cal_b inp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ low-VT so mid-rail passes at 1.62 V
@@ -23,7 +23,7 @@ xcx_np in_n chop gate_p vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 
 
 * CALIBRATION DIVIDER
 xdiv_p inp mid vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, loads the 100 ohm source by 0.1 %
-xdiv_n inn mid vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, matched to xdiv_p; mid also biases the core's master cascodes
+xdiv_n inn mid vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, matched to xdiv_p
 
 * BIAS
 xref ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 $ 5 uA, density shared by all bias sources
