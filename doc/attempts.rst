@@ -43,7 +43,9 @@ The first cut met the row (20 MHz or more, the bench's last step). The chopped c
 fast_hot.
 
 1. Chopped circuit as built, comp network of the shunt loops unchanged (140 fF and 3.9 kohm).
-   ``signoff sim signoff/imarc.toml bandwidth --corner fast_hot``: 5.27 MHz (typical 50 MHz). An
+   ``signoff sim signoff/imarc.toml bandwidth --corner fast_hot``: 5.27 MHz, and 8.99 MHz at
+   typical. The bench now steps from 1 to 80 MHz in 10 MHz steps with the chop flips on the
+   1 MHz reference's zero crossings. An
    AC run of one position sink's current at fast_hot loses 1.5 % at 10 MHz. The shunt gate now
    carries the shunt, two position sinks and two master fingers a side (26 fingers of 4 x 1 um)
    at 12 uA, where the first cut had 96 um^2 at 19.6 uA.

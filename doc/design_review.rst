@@ -41,8 +41,8 @@ still fails.
        negative trim residual the loop has no equilibrium at zero input, so vavg winds up.
      - serious
      - Every row runs at zref = 00. vavg is clamped just beyond zgen's cut-off.
-     - Startup bench: 500 us at zero input, then 10 % FS, with the searched code and one LSB either
-       side.
+     - Startup bench: from the operating point at zero input, which is the wound-up state, 50 us at
+       zero input and then 10 % FS, with the searched code and one LSB either side.
    * - R4
      - Trim step against the DAC range: with one half feeding sum, half an LSB is 1.14 % FS at
        30 % DC, and the range covers only about 2.7 sigma of the loop's mismatch.
@@ -168,8 +168,8 @@ still fails.
    * - R20
      - The two chains drift apart through output conductance between the corners.
      - serious
-     - Every diode and copy of both chains is cascoded, and the master mirror is wide enough to
-       stay saturated at fast_hot.
+     - Every diode and copy of both chains is cascoded, and the master mirror runs at an overdrive
+       that keeps the master cascodes saturated at fast_hot.
      - Own rows trim_centre and trim_centre_temperature: the code without mismatch within
        128 +- 8 at the three corners and at -20 and 85 C.
    * - R21
@@ -187,7 +187,7 @@ still fails.
      - The shunt gate carries the shunt and every copy of it (two position sinks and two master
        fingers a side, 26 fingers of 4 x 1 um) at 12 uA. At fast_hot its transconductance falls
        with temperature, and one position sink's current loses 1.5 % at 10 MHz in an AC run; the
-       bandwidth bench gives 5.27 MHz. Less compensation takes the shunt loop's margin below
+       bandwidth bench gives 5.27 MHz there and 8.99 MHz at typical. Less compensation takes the shunt loop's margin below
        55 deg at slow_cold, and smaller copies or fewer master fingers widen the zero spread
        (R21), while more shunt current breaks the supply limit (R19).
      - serious

@@ -126,12 +126,14 @@ Supply above 400 uA
    than 21 uA. The whole circuit then draws 391 uA.
 
 Master cascodes out of saturation at fast_hot
-   With their gates on the follower gates, the master cell's cascodes followed a large input at
-   0.95 V of common mode, and at fast_hot they lost 50 mV of saturation (saturation bench). A
-   narrower master mirror raised mast but took its own diode out of saturation instead (-41 mV).
-   The cascodes now sit on the input common mode (the divider midpoint), where the two sides'
-   V_DS errors cancel to first order, and the master mirror runs at W/L = 4 with wider cascodes.
-   The least margin is 19 mV at fast_hot.
+   With the master mirror at W/L = 8, mast sat too low for the master cell's cascodes, which
+   follow the input, and at 0.95 V of common mode with a 112 mV input they lost 50 mV of
+   saturation at fast_hot (saturation bench). Moving their gates to the input common mode fixed
+   the margin but cost 3.9 % of gain at typical (6.74 uA at full scale): the two sides' V_DS
+   errors then leave a term in mean(I_x^2), which calibration cannot see. The cascodes are
+   follower replicas again, and the master mirror now runs at W/L = 2 (800 um^2) under cascodes
+   four times wider, which lifts mast by about 60 mV. The least margin is 21 mV at fast_hot, and
+   the full-scale output at code 128 is 6.98 uA at typical.
 
 First decision of the logic off by two codes
    With rst_n released 2.2 us after the simulated power-up, the logic kept bit 7 at slow_cold

@@ -7,42 +7,59 @@ figures are from the schematic with estimated wire loads, on the tree of the com
 Contribution to the zero spread
 -------------------------------
 
-``make contribution`` on commit ac30fe9 runs the same 40 mismatch seeds at slow_cold once with every
-block's mismatch and once for each part with the mismatch of every other transistor removed (a
-very large ``mult``). Each run reads the residual into sum at code 128 and zero input, with sum
-held at vref by an analysis probe, so the figure is the zero that the trim has to span.
+``make contribution`` runs the same 40 mismatch seeds at slow_cold once with every block's
+mismatch and once for each part with the mismatch of every other transistor removed (a very large
+``mult``). Each run reads the residual into sum at code 128 and zero input, with sum held at vref
+by an analysis probe, so the figure is the zero that the trim has to span (population sigma over
+the seeds). The first column is commit ac30fe9. The second is commit 177cc75, with the larger
+master mirror and PMOS units; that run was stopped by a time limit after the NMOS mirror, so its
+last rows were not rerun.
 
 .. list-table::
    :header-rows: 1
 
    * - Mismatch kept in
-     - Zero sigma (uA)
+     - ac30fe9, sigma (uA)
+     - 177cc75, sigma (uA)
    * - every block
      - 1.39
+     - 1.38
    * - loop devices
+     - 0.88
      - 0.88
    * - loop cascodes
      - 0.08
+     - 0.08
    * - precise array, positions
+     - 0.07
      - 0.07
    * - precise array, master unit
      - 0.22
+     - 0.22
    * - position sinks
+     - 0.36
      - 0.36
    * - master sinks (two shunt fingers a side)
      - 1.04
+     - 1.04
    * - master NMOS mirror
      - 0.34
+     - 0.16
    * - master PMOS mirror
      - 0.24
+     - not rerun
    * - vtoi
      - 0.01
+     - not rerun
    * - bias
      - 0.00
+     - not rerun
    * - trimdac
      - 0.03
+     - not rerun
    * - zgen, ota, integ, latch
      - 0.00
+     - not rerun
 
 The bound is 1.4 uA sigma. The master cell's sinks dominate, because the master's ratio to the
 positions moves the zero with a lever of 4 I_o (design review R21). With one finger a side (the
