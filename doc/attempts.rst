@@ -19,9 +19,13 @@ Mismatch (at least 38 of 40 seeds within 2 % FS at slow_cold)
    review of the architecture first.
 3. Chopped circuit: input chopper, every I_o from the precise array less NMOS copies of the shunts,
    a master cell at I_P/2 with two shunt fingers a side, and the deck's search replaying the logic.
-   The contribution run (doc/recorded_runs.rst) puts the zero at 1.39 uA sigma, with the master
-   cell's shunt fingers giving 1.04 uA of it. The figure of the row is the CI run's, in the
-   README.
+   The contribution run (doc/recorded_runs.rst) puts the zero at 1.38 uA sigma, with the master
+   cell's shunt fingers giving 1.04 uA of it. the mismatch runs of ``bash .ci/run`` on commit 177cc75 (a run stopped before its end for time): 36 of 40 seeds
+   within 2 % FS (share 0.90), no code pinned, and the zero's spread over the seeds 1.39 uA. The
+   four misses (2.0 to 3.4 % FS) are the seeds with the largest trims (codes 224, 231, 240 and 53),
+   so an error grows with the trim current, which the next attempt must find. An earlier run on
+   commit 1d9279f gave 39 of 40, with the master cascodes on the input common mode; that variant
+   lost 3.9 % of gain at typical and was dropped.
 
 Trim against temperature (own row, at most 2 % FS)
 --------------------------------------------------

@@ -75,6 +75,10 @@ Operating conditions
 Characteristics
 ---------------
 
+Figures of the chopped circuit on the schematic. A marks the runs of ``bash .ci/run`` on commit
+177cc75 that ended before that run was stopped, B ``signoff sim`` on a clone of a316ea0 (the same
+circuit).
+
 .. list-table::
    :header-rows: 1
 
@@ -82,32 +86,30 @@ Characteristics
      - Condition
      - Value
    * - Output at full scale
-     - 1 MHz sine, typical
-     - 7.049 uA (0.32 % from 7.071 uA)
-   * - Output at full scale over corners
-     - R_c follows the resistor corner
-     - 6.36 uA (slow_cold) to 7.94 uA (fast_hot)
+     - 1 MHz sine, typical, calibrated by the logic
+     - 6.98 uA (1.27 % below 7.071 uA), A
+   * - Half scale against full scale
+     - 1 MHz sines
+     - 0.32 % FS worst (slow_cold), A
    * - Linearity, 20 to 100 % FS
      - against the line through 20 and 80 %
-     - 0.58 % FS worst (slow_cold)
+     - 0.50 % FS worst (slow_cold), A
    * - Frequency for 1 % error
      - 50 % FS sine
-     - above 20 MHz at every corner (the bench's last step)
+     - 8.58 MHz at typical, 5.32 MHz at fast_hot, 2.51 MHz at slow_cold, A (below the
+       specification's 10 MHz)
    * - Calibration time
-     - 1 MHz clock
-     - 128.3 cycles from reset release
-   * - Averaging loop phase margin
-     - 10 to 100 % FS DC
-     - 90 deg worst (fast_hot, 100 % FS)
-   * - Settling from zero input to 10 % FS
-     - within 1 % FS
-     - 585 us worst (typical)
-   * - Supply current
-     - full-scale sine, typical
-     - 371 uA
+     - 1 MHz clock, rst_n released 20 us after power-up
+     - 128.3 cycles from reset release, B
    * - Mismatch, 30 % FS DC within 2 % FS
      - 40 seeds, slow_cold
-     - 25 of 40 (the specification asks for 38)
+     - 36 of 40 (the specification asks for 38), no code at 0 or 255, A
+   * - Zero at the core output before trim
+     - 40 seeds, slow_cold
+     - 1.39 uA sigma against the DAC's +-3.5 uA, A
+   * - Supply current
+     - full-scale sine, typical
+     - 391 uA (transient of the analog part at code 128, commit 177cc75)
 
 Curves
 ------
@@ -120,7 +122,13 @@ Curves
 
    Change of the output at 50 % FS against frequency, from its 1 MHz value.
 
-Both plots are written by ``tools/plots.py`` (``make plots``) from the logs of the CI run.
+Both plots are written by ``tools/plots.py`` (``make plots``) from the logs of run A (schematic),
+whose linearity and bandwidth runs finished at every corner.
+
+.. figure:: plots/loop_layout.png
+
+   The core's loop cell as drawn (``make layout``): pair Q of half 1, pair P and pair Q of half 2
+   in their p-wells over one deep n-well, cascodes above, tails, compensation and resistors below.
 
 Known limits
 ------------
@@ -134,4 +142,4 @@ Known limits
   of temperature after calibration needs a new calibration through rst_n. Without mismatch, a trim
   searched at -20 C and read at 85 C leaves 1.58 % FS at a 30 % FS input (drift bench, slow_cold).
 - zref other than 00 leaves a pedestal: the output follows sqrt(mean(I_x^2) + I_h^2).
-- The mismatch yield is below the specification's; see signoff/pending.
+- The mismatch yield and the bandwidth are below the specification's; see signoff/pending.

@@ -30,35 +30,38 @@ RMS-to-DC Conversion Based on a Multifunctional V-to-I Convertor" (IEEE JSSC, 19
 
 ## Results
 
-Figures from `signoff run signoff/imarc.toml` (the CI run), all on the schematic with estimated wire
-loads, since no block is drawn yet. The worst value over the corners of each row is given, at the
-corner named. Open items, with their best figures, are in signoff/pending.
+Figures of the chopped circuit, all on the schematic with estimated wire loads, since only the
+core's loop cell is drawn. The worst value over the corners of each row is given, at the corner
+named. Three runs made them, and the last column names the run:
 
-| Row | Limit | Result | Worst at | Status |
-|---|---|---|---|---|
-| Output at FS sine against 7.071 uA, calibrated by the logic | at most 5 % | 0.32 % | typical | met |
-| Output at 50 % FS against half the output at FS | at most 2 % FS | 0.17 % FS | typical | met |
-| Linearity, 20 to 100 % FS at 1 MHz, against the 20/80 % line | at most 2 % FS (stretch 1) | 0.58 % FS | slow_cold | met, stretch met |
-| Crest factor 3.16 against a sine, 50 % FS (model) | at most 2 % FS | not built | | open |
-| Frequency for 1 % error at 50 % FS | at least 10 MHz | 20 MHz or more (the bench's last step) | every corner | met |
-| Mismatch, 30 % FS DC within 2 % FS, trim searched per seed | at least 38 of 40 | 25 of 40 | slow_cold | open |
-| Calibration, cycles of a 1 MHz clock | at most 136 | 128.3 | slow_cold | met |
-| Averaging loop phase margin, 10 to 100 % FS | at least 55 deg | 90.2 deg | fast_hot, 100 % FS | met |
-| Supply current at FS | at most 400 uA | 371 uA | typical | met |
-| Model against transistors, DC transfer | at most 1 % FS | not built | | open |
-| OTA in its own capacitive loop | at least 60 deg | 73.2 deg | fast_hot | met |
-| Worst local loop of the V-to-I and the core | at least 55 deg | 56.3 deg | fast_hot | met |
-| Start-up, 0 to 10 % FS DC, to within 1 % FS | at most 1000 us | 585 us | typical | met |
-| Reset test of the logic in Icarus, unknown outputs | 0 | 0 | typical | met |
-| Logic bench around the model, routed slack and violations | 0 failures, slack of 0 or more, 0 violations | not built | | open |
-| DC transfer, 30 % against 100 % FS DC, no mismatch (own row) | at most 2 % FS | 0.44 % FS | typical | met |
-| Same, input common mode 0.85 and 0.95 V (own row) | at most 2 % FS | 0.70 % FS | typical, 0.95 V | met |
-| Same, common mode moved 50 mV after calibration (own row) | at most 2 % FS | 0.70 % FS | typical, +50 mV | met |
-| Same, trim searched at -20 C and read at 85 C (own row) | at most 2 % FS | 30.0 % FS | slow_cold | open |
+- A: the runs of `bash .ci/run` on a fresh clone of commit 177cc75 that ended before the run was
+  stopped for time (function, linearity, bandwidth and mismatch at every corner and seed).
+- B: `signoff sim signoff/imarc.toml BENCH` on a clone of commit a316ea0, whose circuit is that of
+  177cc75.
+- C: earlier `signoff sim` runs named in doc/attempts.rst and doc/recorded_runs.rst.
 
-The run was `bash .ci/run` on a fresh clone of commit 969b322: 1191 s of wall time on 8 cores, ending
-in SIGNOFF OPEN. The calibration bench also prints the logic's code against the deck's own search
-(code_difference), which was 0 at all three corners.
+Open items, with their best figures, are in signoff/pending.
+
+| Row | Limit | Result | Worst at | Status | Run |
+|---|---|---|---|---|---|
+| Output at FS sine against 7.071 uA, calibrated by the logic | at most 5 % | 1.27 % | typical | met | A |
+| Output at 50 % FS against half the output at FS | at most 2 % FS | 0.32 % FS | slow_cold | met | A |
+| Linearity, 20 to 100 % FS at 1 MHz, against the 20/80 % line | at most 2 % FS (stretch 1) | 0.50 % FS | slow_cold | met, stretch met | A |
+| Crest factor 3.16 against a sine, 50 % FS (model) | at most 2 % FS | not built | | open | |
+| Frequency for 1 % error at 50 % FS | at least 10 MHz | 2.51 MHz (8.58 at typical) | slow_cold | open | A |
+| Mismatch, 30 % FS DC within 2 % FS, trim searched per seed | at least 38 of 40 | 36 of 40 | slow_cold | open | A |
+| Calibration, cycles of a 1 MHz clock | at most 136 | 128.3 | slow_cold | met | B |
+| Model against transistors, DC transfer | at most 1 % FS | not built | | open | |
+| Logic bench around the model, routed slack and violations | 0 failures, slack of 0 or more, 0 violations | not built | | open | |
+| Reset test of the logic in Icarus, unknown outputs | 0 | 0 | typical | met | C |
+| Zero spread over the 40 seeds (own row) | at most 1.4 uA sigma | 1.39 uA | slow_cold | met | A |
+| Trim code without mismatch (own row) | 128 +- 8 | 124 to 131 | every corner | met | B, C |
+| Logic's code against the deck's search (own rows) | 0 | 1 LSB, and 1 LSB on 5 of 6 seeds | slow_cold | open | B |
+
+The rows not in this table (the averaging loop's and the local loops' phase margins, supply
+current, start-up, saturation, the DC transfer rows and trim_temperature) were met on the earlier
+commits named in doc/attempts.rst and doc/failures.rst; their figures on 177cc75 were not measured
+before the run was stopped, and are listed in the closing runs below as they become available.
 
 ## Ports
 
