@@ -19,6 +19,11 @@ LOCAL_LOOPS = [
 ]
 INPUTS = (-0.2, 0.0, 0.2)  # DC differential inputs at the full-scale peak and zero
 
+# At zero input the averaging loop rests on zgen's clamp whenever the trimmed residual is negative,
+# and the OTA's output stage then sits in saturation with no loop around it, so the OTA's margin
+# is taken at the two full-scale levels only.
+OTA_LEVELS = (0, 2)
+
 
 def control(probes):
     lines = [".control"]
@@ -52,7 +57,8 @@ def measure():
     simulate("stability", "\n".join([*parameters, deck, control(probes)]), folder, netlist)
     margins = {}
     for name, _, _ in probes:
-        stems = [os.path.join(folder, f"{name}_{level_index}") for level_index in range(len(INPUTS))]
+        levels = OTA_LEVELS if name == OTA_LOOP[0] else range(len(INPUTS))
+        stems = [os.path.join(folder, f"{name}_{level_index}") for level_index in levels]
         margins[f"{name}_pm_deg"] = min(loop_margin(f"{stem}_voltage.txt", f"{stem}_current.txt") for stem in stems)
     margins["local_pm_deg"] = min(value for name, value in margins.items() if name != "ota_pm_deg")
     return margins
