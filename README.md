@@ -55,13 +55,21 @@ Open items, with their best figures, are in signoff/pending.
 | Logic bench around the model, routed slack and violations | 0 failures, slack of 0 or more, 0 violations | not built | | open | |
 | Reset test of the logic in Icarus, unknown outputs | 0 | 0 | typical | met | C |
 | Zero spread over the 40 seeds (own row) | at most 1.4 uA sigma | 1.39 uA | slow_cold | met | A |
-| Trim code without mismatch (own row) | 128 +- 8 | 124 to 131 | every corner | met | B, C |
 | Logic's code against the deck's search (own rows) | 0 | 1 LSB, and 1 LSB on 5 of 6 seeds | slow_cold | open | B |
+| Supply current at FS | at most 400 uA | 391.1 uA | typical | met | B |
+| OTA in its own capacitive loop | at least 60 deg | 72.2 deg | fast_hot | met | B |
+| Worst local loop of the V-to-I and the core | at least 55 deg | 58.7 deg | fast_hot | met | B |
+| Averaging loop phase margin, 10 to 100 % FS | at least 55 deg | 88.2 deg | fast_hot, 100 % FS | met | C (commit 730205d) |
+| Least saturation margin, 0.85 and 0.95 V common mode, +-112 mV (own row) | at least 0 mV | 21.0 mV | fast_hot | met | B |
+| Trim searched at -20 C and read at 85 C, no mismatch (own row) | at most 2 % FS | 0.53 % FS | slow_cold | met | B |
+| Planted fault: B1's body on vss | dc_transfer must fail | 69.6 % FS | slow_cold | caught | B |
+| DC transfer, 30 % against 100 % FS DC, no mismatch (own row) | at most 2 % FS | 0.48 % FS | fast_hot | met | B |
+| Same, input common mode 0.85 and 0.95 V (own row) | at most 2 % FS | 0.49 % FS | fast_hot, 0.85 V | met | B |
+| Trim code without mismatch at the corners (own row) | 120 to 136 | 125 to 130 | | met | B |
 
-The rows not in this table (the averaging loop's and the local loops' phase margins, supply
-current, start-up, saturation, the DC transfer rows and trim_temperature) were met on the earlier
-commits named in doc/attempts.rst and doc/failures.rst; their figures on 177cc75 were not measured
-before the run was stopped, and are listed in the closing runs below as they become available.
+The start-up row, common_mode_drift and trim_centre_temperature were not rerun on this circuit
+before this README was written. On the earlier commits of this change they were met at typical
+(start-up 698 us, drift 0.44 % FS, codes 128 and 129 at -20 and 85 C).
 
 ## Ports
 
