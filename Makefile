@@ -44,12 +44,13 @@ contribution:
 plots:
 	python3 tools/plots.py build/signoff/imarc/spec doc/plots
 
-# loop of the core: GDS, DRC in Magic's full rules and LVS against spice/loop.spice, in build/layout
+# drawn core: GDS, DRC in Magic's full rules and LVS against spice/loop.spice, in build/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/loop.tcl
-	cd build/layout && netgen -batch lvs "loop_lvs.spice loop" "$(CURDIR)/spice/loop.spice loop" \
+	$(MAGIC) layout/loop.tcl
+	cd build/layout/loop && netgen -batch lvs "loop_lvs.spice loop" "$(CURDIR)/spice/loop.spice loop" \
 		$(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl lvs.out
-	grep -q "Final result: Circuits match uniquely" build/layout/lvs.out
+	grep -q "Final result: Circuits match uniquely" build/layout/loop/lvs.out
 
 clean:
 	rm -rf build

@@ -1,75 +1,8 @@
-set root [file normalize [file join [file dirname [info script]] ..]]
-set out [file join $root build layout]
-file mkdir $out
-cd $out
-
-# DRAWING HELPERS
-# Coordinates are in um, on the 5 nm grid.
-
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc centred {x y width height} {
-    box values [um [expr {$x - $width / 2.0}]] [um [expr {$y - $height / 2.0}]] \
-        [um [expr {$x + $width / 2.0}]] [um [expr {$y + $height / 2.0}]]
-}
-
-proc via1 {x y} {
-    centred $x $y 0.26 0.26
-    sky130::via1_draw
-}
-
-proc via2 {x y} {
-    centred $x $y 0.28 0.28
-    sky130::via2_draw
-}
-
-proc via3 {x y} {
-    centred $x $y 0.32 0.32
-    sky130::via3_draw
-}
-
-proc stack {x y} {
-    via1 $x $y
-    via2 $x $y
-}
-
-proc m2 {x1 x2 y} {
-    rect metal2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-}
-
-proc m3 {x y1 y2} {
-    rect metal3 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
-}
-
-proc m1 {x y1 y2} {
-    rect metal1 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
-}
-
-proc tap {x1 y1 x2 y2 {contacted 1}} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    sky130::subconn_draw
-    if {$contacted} {
-        box values [um $x1] [um $y1] [um $x2] [um $y2]
-        sky130::mcon_draw
-    }
-}
+source [file join [file dirname [info script]] lib.tcl]
+start loop
 
 # DEVICE CELLS
-# Each generator draws about the origin of its own cell; the cells are placed and
-# then flattened into one leaf cell.
-
-proc device {cell generator parameters} {
-    load $cell
-    sky130::${generator}_draw [dict merge [sky130::${generator}_defaults] $parameters]
-}
+# The cells are placed and then flattened into one leaf cell.
 
 device loop_group sky130_fd_pr__nfet_01v8 {w 15 l 0.25 nf 5 guard 0}
 device loop_dummy sky130_fd_pr__nfet_01v8 {w 15 l 0.25 nf 1 guard 0}
@@ -83,11 +16,6 @@ device loop_zero sky130_fd_pr__res_high_po_0p69 {w 1 l 4.5 guard 0}
 device loop_cap sky130_fd_pr__cap_mim_m3_1 {w 11.4 l 11.4}
 
 load loop_parts
-
-proc place {cell x y} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    getcell $cell child 0 0
-}
 
 # TRACKS
 # Row L holds the loop devices about y = 0, row C the cascodes about y = 16. Sources
@@ -353,11 +281,6 @@ rect metal1 -38.0 -40.75 38.0 -40.25
 flatten loop
 load loop
 
-proc pin {name layer x y} {
-    centred $x $y 0.2 0.2
-    label $name c $layer
-    port make
-}
 pin vdd metal1 -11.5 -10.18
 pin vss metal1 0.0 -40.5
 pin pa1 metal2 -30.0 8.7
@@ -371,41 +294,5 @@ pin sp metal2 -5.0 -11.3
 pin sq1 metal2 -28.2 6.0
 pin sq2 metal2 28.2 6.0
 
-select top cell
-set size [box size]
-puts [format "loop: %.2f x %.2f um" [magic::i2u [lindex $size 0]] [magic::i2u [lindex $size 1]]]
-save loop.mag
-gds write loop.gds
-
-# CHECKS
-# The checks read the written GDS back in a fresh process. Extraction comes first: after
-# a drc(full) check, Magic extracts no poly resistors.
-set checks {
-    gds read loop.gds
-    load loop
-    select top cell
-    file mkdir extraction
-    extract path extraction
-    extract all
-    ext2spice lvs
-    ext2spice -p extraction -o loop_lvs.spice
-    ext2spice cthresh 0
-    ext2spice -p extraction -o loop_pex.spice
-    drc euclidean on
-    drc style drc(full)
-    drc check
-    drc catchup
-    set errors [drc list count total]
-    puts "DRC errors, drc(full): $errors"
-    foreach {rule boxes} [drc listall why] {
-        puts "  $rule: [llength $boxes]"
-    }
-    quit -noprompt
-}
-set rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-set log [exec magic -dnull -noconsole -rcfile $rcfile << $checks 2>@1]
-puts $log
-if {![regexp {DRC errors, drc\(full\): 0\n} $log] || ![file exists loop_lvs.spice]} {
-    exit 1
-}
+finish loop
 quit -noprompt
