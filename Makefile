@@ -21,7 +21,7 @@ unit:
 	python3 -m pytest -q tests
 
 # what CI runs
-test: rtl unit
+test: rtl unit layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -44,13 +44,16 @@ contribution:
 plots:
 	python3 tools/plots.py build/signoff/imarc/spec doc/plots
 
-# drawn core: GDS, DRC in Magic's full rules and LVS against spice/loop.spice, in build/layout
+# drawn core: each cell's GDS and Magic DRC, then the core's, in build/layout; LVS and the kit's
+# DRC deck run in signoff/core.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout:
-	$(MAGIC) layout/loop.tcl
-	cd build/layout/loop && netgen -batch lvs "loop_lvs.spice loop" "$(CURDIR)/spice/loop.spice loop" \
-		$(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl lvs.out
-	grep -q "Final result: Circuits match uniquely" build/layout/loop/lvs.out
+CELLS := loop array sinks mirror
+layout: build/layout/core/core.gds
+
+build/layout/core/core.gds: layout/lib.tcl layout/core.tcl $(CELLS:%=layout/%.tcl)
+	for cell in $(CELLS) core; do \
+		$(MAGIC) layout/$$cell.tcl && test -f build/layout/$$cell/$$cell.clean || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -1,11 +1,12 @@
 # DRAWING HELPERS
-# Coordinates are in um, on the 5 nm grid. A script sets its cell's folder with
-# start CELL before it draws.
+# Coordinates are in um, on the 5 nm grid. A script empties and enters its cell's folder
+# with start CELL before it draws, so that no cell saved by an earlier run is loaded again.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
 proc start {cell} {
     set out [file join $::root build layout $cell]
+    file delete -force $out
     file mkdir $out
     cd $out
 }
@@ -87,7 +88,8 @@ proc pin {name layer x y} {
 
 # SAVE AND CHECK
 # The checks read the written GDS back in a fresh process. Extraction comes first: after
-# a drc(full) check, Magic extracts no poly resistors.
+# a drc(full) check, Magic extracts no poly resistors. Magic exits with 0 even when a script
+# fails, so a clean cell leaves the file CELL.clean for make to find.
 proc finish {cell} {
     load $cell
     select top cell
@@ -121,4 +123,5 @@ proc finish {cell} {
     if {![regexp {DRC errors, drc\(full\): 0\n} $log] || ![file exists ${cell}_lvs.spice]} {
         exit 1
     }
+    close [open $cell.clean w]
 }

@@ -1,10 +1,11 @@
 .subckt core vdd vss ctl_p ctl_n gate_p gate_n ib vcp vref pa1 pa2 c1 c2 sum
++ pb1 pb2 sp sq1 sq2 sa1 sb1 sa2 sb2 smp smn
 
 * PRECISE ARRAY
 * One unit is 8 uA. Positions take four units as m copies, so each keeps the unit's own
 * width and the corner shift of V_T cannot bend the ratio.
 XPR ur ib vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=10 nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2 $ diode unit, 640 um^2 for the master's lever, 0.3 V overdrive for headroom
-XKR ib vcp ur vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ cascode at 1 uA/um like every array cascode
+XKP ib vcp ur vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ cascode at 1 uA/um like every array cascode
 XPA1 ua1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=10 nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2 m=4 mult=4 $ I_P = 32 uA into position A1
 XPB1 ub1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=10 nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2 m=4 mult=4 $ I_P into B1
 XPA2 ua2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=10 nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2 m=4 mult=4 $ I_P into A2
@@ -86,9 +87,9 @@ XLD2 sum vcas dd2 sq2 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.25 nf=2 ad=4.35 as=8.
 * CASCODE GATE LINE
 * The drop across XRBOT is a fixed fraction of vdd minus vcas, 0.15 to 0.23 V over the corners, and
 * sets the loop devices' drain-source voltage; the replica keeps it independent of the cascodes' V_GS.
-XRTOP vdd vcas vss sky130_fd_pr__res_high_po w=0.35 l=426 $ 425 kohm, 1.3 to 2.5 uA
+XRTOP vdd vcas vss sky130_fd_pr__res_high_po_0p35 l=426 $ 425 kohm, 1.3 to 2.5 uA
 XKR vcas vcas vr sp sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.6 ps=6.6 $ tenth of a cascode, same density at 20 uA
-XRBOT vr sp vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, ratio to XRTOP sets V_DS
+XRBOT vr sp vss sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kohm, ratio to XRTOP sets V_DS
 
 * REGULATING TAILS
 XT1 sq1 pb1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=2 ad=0.73 as=1.45 pd=5.6 ps=11.2 $ density of the vref replica, keeps pb near sum
@@ -103,36 +104,6 @@ XRZ2 pb2 zb2 vss sky130_fd_pr__res_high_po w=1 l=4.5 $ 1.85 kohm
 XCZ2 zb2 vss sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4 $ 260 fF
 
 * PAIR P SINK
-XRSP sp vss vss sky130_fd_pr__res_high_po w=2.85 l=21 $ 2.7 kohm, 0.22 to 0.25 V at 80 to 95 uA
+XRSP sp vss vss sky130_fd_pr__res_high_po_2p85 l=21 $ 2.7 kohm, 0.22 to 0.25 V at 80 to 95 uA
 
-* ISOLATED WELLS
-* Every p-well sits over the core's deep n-well, which is tied to vdd. The kit's pw2dn diode
-* gives microamps of false current into a current-fed node in ngspice, so the junctions are
-* linear capacitors at its 0.25 fF/um^2.
-CDWP sp vdd 165f $ estimate at 0.25 fF/um^2, pair P, 30 x 22 um
-CDWQ1 sq1 vdd 80f $ estimate at 0.25 fF/um^2, pair Q, 16 x 20 um
-CDWQ2 sq2 vdd 80f $ estimate at 0.25 fF/um^2, pair Q, 16 x 20 um
-CDWA1 sa1 vdd 20f $ estimate at 0.25 fF/um^2, sink cascode well, 10 x 8 um
-CDWB1 sb1 vdd 20f $ estimate at 0.25 fF/um^2, sink cascode well
-CDWA2 sa2 vdd 20f $ estimate at 0.25 fF/um^2, sink cascode well
-CDWB2 sb2 vdd 20f $ estimate at 0.25 fF/um^2, sink cascode well
-CDWMP smp vdd 10f $ estimate at 0.25 fF/um^2, master cascode well, 6 x 5 um
-CDWMN smn vdd 10f $ estimate at 0.25 fF/um^2, master cascode well
-CDNW vdd vss 960f $ estimate, deep n-well to substrate at 0.1 fF/um^2, 120 x 80 um
-
-* WIRE LOADS
-Cwpa1 pa1 vss 10f $ estimate
-Cwpb1 pb1 vss 10f $ estimate
-Cwpa2 pa2 vss 10f $ estimate
-Cwpb2 pb2 vss 10f $ estimate
-Cwc1 c1 vss 8f $ estimate
-Cwc2 c2 vss 8f $ estimate
-Cwsq1 sq1 vss 5f $ estimate
-Cwsq2 sq2 vss 5f $ estimate
-Cwsp sp vss 15f $ estimate
-Cwsum sum vss 15f $ estimate
-Cwvcas vcas vss 15f $ estimate
-Cwib ib vss 20f $ estimate
-Cwmast mast vss 10f $ estimate
-Cwcg cg vss 15f $ estimate
 .ends core

@@ -1,11 +1,14 @@
 .include logic.spice
+.include wells.spice
 
 * ANALOG PART
 .subckt imarc_analog vdd vss inp inn iout ibias cal cal_b rst rst_b strobe chop chop_b h4 h2 h1
 + t7 t6 t5 t4 t3 t2 t1 t0 dec
 xbias vdd vss ibias vref vcp ib_vtoi ib_ota ib_zgen ib_dac ib_core bias
 xvtoi vdd vss inp inn cal cal_b chop chop_b ib_vtoi ctl_p ctl_n gate_p gate_n vtoi
-xcore vdd vss ctl_p ctl_n gate_p gate_n ib_core vcp vref pa1 pa2 c1 c2 sum core
+xcore vdd vss ctl_p ctl_n gate_p gate_n ib_core vcp vref pa1 pa2 c1 c2 sum
++ sp sq1 sq2 sa1 sb1 sa2 sb2 smp smn core
+xwells vdd vss sp sq1 sq2 sa1 sb1 sa2 sb2 smp smn core_wells
 xota vdd vss vref sum vavg ib_ota ota
 xinteg vdd vss vavg sum rst rst_b integ
 xzgen vdd vss vavg cal cal_b h1 h2 h4 ib_zgen c1 c2 sum iout zgen
@@ -26,6 +29,19 @@ cw_vcp vcp vss 20f
 cw_vavg vavg vss 30f
 cw_vref vref vss 20f
 cw_iout iout vss 20f
+
+* The core's own wiring, estimated until its extracted netlist is simulated.
+cw_core_pa1 pa1 vss 10f
+cw_core_pa2 pa2 vss 10f
+cw_core_pb1 pb1 vss 10f
+cw_core_pb2 pb2 vss 10f
+cw_core_c1 c1 vss 8f
+cw_core_c2 c2 vss 8f
+cw_core_sum sum vss 15f
+cw_core_ib ib_core vss 20f
+cw_core_sp sp vss 15f
+cw_core_sq1 sq1 vss 5f
+cw_core_sq2 sq2 vss 5f
 .ends imarc_analog
 
 * WHOLE IP

@@ -70,6 +70,7 @@ def header(corner, seed):
 def cells():
     text = "\n".join(open(os.path.join(ROOT, "spice", f"{block}.spice")).read() for block in BLOCKS)
     top = open(os.path.join(ROOT, "spice", "imarc.spice")).read().replace(".include logic.spice", "")
+    top = top.replace(".include wells.spice", open(os.path.join(ROOT, "spice", "wells.spice")).read())
     return text + "\n" + top[:top.index("* WHOLE IP")]
 
 

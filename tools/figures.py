@@ -97,24 +97,24 @@ def trim_figures(values):
 BANDWIDTH_STEPS_MHZ = (1, 10, 20, 30, 40, 50, 60, 70, 80)
 
 
-def frequency_for_error_mhz(readings, limit_pct=1.0):
+def frequency_for_error_mhz(readings, limit_pct=1.0, steps=BANDWIDTH_STEPS_MHZ):
     """Lowest frequency where the reading moves limit_pct from its 1 MHz value, interpolated between steps.
 
     Where no step moves that far, the highest step is returned: the figure is then a lower bound.
     """
-    if set(readings) != set(BANDWIDTH_STEPS_MHZ):
-        raise FigureError(f"the bandwidth needs the steps {BANDWIDTH_STEPS_MHZ} MHz, not {sorted(readings)}")
-    reference = readings[BANDWIDTH_STEPS_MHZ[0]]
+    if set(readings) != set(steps):
+        raise FigureError(f"the bandwidth needs the steps {steps} MHz, not {sorted(readings)}")
+    reference = readings[steps[0]]
     if reference <= 0:
         raise FigureError(f"the output at 1 MHz is {reference:g} A")
-    previous_frequency, previous_error = BANDWIDTH_STEPS_MHZ[0], 0.0
-    for frequency in BANDWIDTH_STEPS_MHZ[1:]:
+    previous_frequency, previous_error = steps[0], 0.0
+    for frequency in steps[1:]:
         error = abs(readings[frequency] / reference - 1) * 100
         if error >= limit_pct:
             share = (limit_pct - previous_error) / (error - previous_error)
             return previous_frequency + share * (frequency - previous_frequency)
         previous_frequency, previous_error = frequency, error
-    return BANDWIDTH_STEPS_MHZ[-1]
+    return steps[-1]
 
 
 # START-UP
@@ -244,6 +244,18 @@ def bandwidth(values):
     return {"f_1pct_mhz": frequency_for_error_mhz(dict(zip(BANDWIDTH_STEPS_MHZ, need(values, *names))))}
 
 
+# CORE ALONE
+SQUARING_STEPS_MHZ = (1, 5, 10, 20, 40, 80)
+
+
+def squaring(values):
+    """The RMS read from the core's mean output current, which moves by I_x^2 / (I_o + I_z) from its zero-input value."""
+    zero = need(values, "isum_0")[0]
+    currents = need(values, *(f"isum_{frequency}" for frequency in SQUARING_STEPS_MHZ))
+    readings = {frequency: math.sqrt(abs(current - zero)) for frequency, current in zip(SQUARING_STEPS_MHZ, currents)}
+    return {"f_1pct_mhz": frequency_for_error_mhz(readings, steps=SQUARING_STEPS_MHZ)}
+
+
 def startup(values, folder):
     times = []
     for code in ("below", "searched", "above"):
@@ -257,7 +269,7 @@ def loop(values, folder):
 
 
 BENCHES = {"function": function, "linearity": linearity, "mismatch": mismatch, "bandwidth": bandwidth,
-           "startup": startup, "loop": loop}
+           "squaring": squaring, "startup": startup, "loop": loop}
 WITH_FILES = ("startup", "loop")
 
 
