@@ -40,9 +40,10 @@ crossings: rtl
 contribution:
 	python3 tools/contribution.py slow_cold
 
-# datasheet curves from the logs of the last full run
-plots:
+# datasheet curves from the logs of the last full run, and the core's layout
+plots: layout
 	python3 tools/plots.py build/signoff/imarc/spec doc/plots
+	$(PYTHON_EXE) tools/layout_png.py build/layout/core/core.gds doc/plots/core_layout.png
 
 # drawn core: each cell's GDS and Magic DRC, then the core's, in build/layout; LVS and the kit's
 # DRC deck run in signoff/core.toml

@@ -141,3 +141,21 @@ First decision of the logic off by two codes
    an operating point with the logic's outputs unknown and were still settling during the first
    integration. With rst_n released 20 us after power-up both give 126, so the benches hold
    rst_n low for 20 us, and the datasheet asks for that much after supply and bias are up.
+
+Layout
+------
+
+A layout script drew over its own earlier result
+   The second run of layout/core.tcl showed metal1 spacing and metal3 area errors at a via stack
+   that the script no longer drew. Magic's ``load`` had read the core.mag saved by the first run,
+   and the new shapes went on top of the old ones. Every script now empties its cell's folder in
+   build/layout before it draws.
+
+Magic exits with 0 when a script fails
+   A Tcl error in layout/core.tcl stopped the script before it wrote the GDS, and Magic still
+   returned 0. A cell whose DRC is clean now leaves CELL.clean beside its GDS, and make checks for
+   that file after each script.
+
+Via stacks below the metal3 minimum area
+   A via2 and a via3 on one spot leave 0.12 um^2 of metal3, under the 0.24 um^2 minimum. Each
+   landing on the loop's metal2 now carries a 0.6 um square of metal3.

@@ -7,7 +7,7 @@
 xbias vdd vss ibias vref vcp ib_vtoi ib_ota ib_zgen ib_dac ib_core bias
 xvtoi vdd vss inp inn cal cal_b chop chop_b ib_vtoi ctl_p ctl_n gate_p gate_n vtoi
 xcore vdd vss ctl_p ctl_n gate_p gate_n ib_core vcp vref pa1 pa2 c1 c2 sum
-+ sp sq1 sq2 sa1 sb1 sa2 sb2 smp smn core
++ pb1 pb2 sp sq1 sq2 sa1 sb1 sa2 sb2 smp smn core
 xwells vdd vss sp sq1 sq2 sa1 sb1 sa2 sb2 smp smn core_wells
 xota vdd vss vref sum vavg ib_ota ota
 xinteg vdd vss vavg sum rst rst_b integ

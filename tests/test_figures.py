@@ -190,6 +190,19 @@ def test_bandwidth_needs_every_step():
         figures.frequency_for_error_mhz({frequency: 3.5e-6 for frequency in (1, 5, 10, 15, 20)})
 
 
+def test_squaring_reads_the_root_of_the_change_from_zero_input():
+    # 1 % more RMS is 2.01 % more change of the mean output current.
+    values = {"isum_0": 6.0e-6, "isum_1": 7.0e-6, "isum_5": 7.0e-6, "isum_10": 7.0e-6, "isum_20": 7.0e-6,
+              "isum_40": 7.0e-6 + 0.0201e-6, "isum_80": 7.1e-6}
+    assert figures.squaring(values)["f_1pct_mhz"] == pytest.approx(40.0, abs=0.1)
+
+
+def test_squaring_needs_the_zero_input_current():
+    values = {f"isum_{frequency}": 7.0e-6 for frequency in figures.SQUARING_STEPS_MHZ}
+    with pytest.raises(figures.FigureError, match="isum_0"):
+        figures.squaring(values)
+
+
 # START-UP
 def exponential(tau, final=0.707e-6, start=0.0, end=1100e-6, step=figures.STARTUP_STEP):
     times = [index * 1e-6 for index in range(int(end / 1e-6) + 1)]
