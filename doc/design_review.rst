@@ -196,3 +196,16 @@ still fails.
        shunt current does not also set I_o.
      - Bandwidth row (open in signoff/pending), zero_spread row, local phase margin and supply rows.
 
+   * - R23
+     - The DAC's fixed half-LSB offset is present during the search and in use alike. The search
+       keeps a bit whenever the residual is not negative, so it ends with a residual between 0 and
+       1 LSB whatever the offset is, and the offset only moves the code. The truncation is
+       therefore not turned into a rounding, and the trim residual budget of +-0.5 LSB holds as
+       0 to 1 LSB. Found in the real-number model's equations (a sweep of z0 over 12 values gave
+       codes of floor(mid + k - 0.5) in every case). On the transistors, the residuals at the
+       searched code of run A's 40 mismatch seeds at slow_cold lie between -0.009 and 0.043 uA
+       (-0.3 to 1.6 LSB), which agrees with a residual of 0 to 1 LSB widened by the latch.
+     - moderate
+     - Not fixed. An offset applied during the search only (a half-LSB current switched by cal),
+       or a final half-LSB step after the last decision, would centre the residual.
+     - residual_ua of the mismatch bench over the 40 seeds (run A in the README).
