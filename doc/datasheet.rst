@@ -20,10 +20,11 @@ high. rst_n must stay low for at least 20 us after the supply and ibias are up, 
 precise mirrors have settled before the first decision. The output is valid once the averaging
 loop has settled, within 1 ms of a step from zero input.
 
-Every figure below is from the schematic with estimated wire loads. The figures of the chopped
-circuit come from the CI run named in the README (``bash .ci/run`` on a fresh clone) where the
-table says so; the others are from the first cut and will be redrawn from the next run. No block
-is drawn yet.
+Every figure below is from the schematic with estimated wire loads unless it says extracted. The
+figures of the chopped circuit come from the CI run named in the README (``bash .ci/run`` on a
+fresh clone) where the table says so; the others are from the first cut and will be redrawn from
+the next run. The core is drawn, and its own bandwidth is taken on its extracted netlist; the
+other blocks are not drawn yet.
 
 Operating conditions
 --------------------
@@ -125,10 +126,13 @@ Curves
 Both plots are written by ``tools/plots.py`` (``make plots``) from the logs of run A (schematic),
 whose linearity and bandwidth runs finished at every corner.
 
-.. figure:: plots/loop_layout.png
+.. figure:: plots/core_layout.png
 
-   The core's loop cell as drawn (``make layout``): pair Q of half 1, pair P and pair Q of half 2
-   in their p-wells over one deep n-well, cascodes above, tails, compensation and resistors below.
+   The core as drawn (``make layout``, 354 x 350 um; the plot is written by ``make plots``). The
+   precise PMOS array is at the top, with its diode in the middle row, the NMOS sinks with their
+   six cascode wells below it, the loop below them, and the master mirror on the right. The core
+   alone holds 1 % of reading at 50 % FS up to 29.96 MHz at fast_hot, 42.45 MHz at typical and
+   beyond 80 MHz at slow_cold (extracted, run D of the README).
 
 Known limits
 ------------

@@ -148,3 +148,28 @@ asks for identical codes:
 The logic integrates after the previous decision's saturation, while each step of the deck's search
 starts from a settled operating point, so the remaining difference is likely a recovery transient.
 It is open in signoff/pending.
+
+The drawn core
+--------------
+
+The core's own row runs the squaring bench on the extracted core alone at each corner
+(``signoff run signoff/core.toml`` on the tree of commit 33fcd7d). Bench sources inject the copy
+currents of a 50 % FS sine into the four positions and the matching I_z into C, and the RMS is
+read from the change of the core's mean output current from its value at zero input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Frequency for 1 % of reading
+   * - typical
+     - 42.45 MHz
+   * - slow_cold
+     - above 80 MHz (0.81 % at 80 MHz)
+   * - fast_hot
+     - 29.96 MHz
+
+On the schematic, the same bench gave 164.5 MHz at typical, so the drawn wiring and junctions
+take most of the core's speed. The supply bench at typical with the extracted core in the whole
+circuit gave 391.0 uA and code 127, against 391.1 uA and code 127 on the schematic, and took
+1056 s against 226 s of wall time on one thread, which is why the whole-circuit benches keep the schematic.

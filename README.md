@@ -30,15 +30,19 @@ RMS-to-DC Conversion Based on a Multifunctional V-to-I Convertor" (IEEE JSSC, 19
 
 ## Results
 
-Figures of the chopped circuit, all on the schematic with estimated wire loads, since only the
-core's loop cell is drawn. The worst value over the corners of each row is given, at the corner
-named. Three runs made them, and the last column names the run:
+The core is drawn (`make layout`), and its own row runs on its extracted netlist in
+signoff/core.toml. The whole-circuit rows still simulate the core's schematic with estimated wire
+loads, because the extracted core made a bench about five times slower (signoff/pending,
+core_extracted). The worst value over the corners of each row is given, at the corner named. These
+runs made them, and the last column names the run:
 
 - A: the runs of `bash .ci/run` on a fresh clone of commit 177cc75 that ended before the run was
   stopped for time (function, linearity, bandwidth and mismatch at every corner and seed).
 - B: `signoff sim signoff/imarc.toml BENCH` on a clone of commit a316ea0, whose circuit is that of
   177cc75.
 - C: earlier `signoff sim` runs named in doc/attempts.rst and doc/recorded_runs.rst.
+- D: `signoff run signoff/core.toml` on the tree of commit 33fcd7d (the drawn core, extracted).
+- E: `signoff sim signoff/imarc.toml flow` on the tree of commit ed8c462.
 
 Open items, with their best figures, are in signoff/pending.
 
@@ -52,7 +56,9 @@ Open items, with their best figures, are in signoff/pending.
 | Mismatch, 30 % FS DC within 2 % FS, trim searched per seed | at least 38 of 40 | 36 of 40 | slow_cold | open | A |
 | Calibration, cycles of a 1 MHz clock | at most 136 | 128.3 | slow_cold | met | B |
 | Model against transistors, DC transfer | at most 1 % FS | not built | | open | |
-| Logic bench around the model, routed slack and violations | 0 failures, slack of 0 or more, 0 violations | not built | | open | |
+| Logic bench around the model | 0 failures | not built | | open | |
+| Routed logic, worst setup and hold slack (slow and fast corners, 5 % derate) | 0 ns or more | 598.56 ns setup, 0.20 ns hold | | met | E |
+| Routed logic, violations left by the router | 0 | 0 | | met | E |
 | Reset test of the logic in Icarus, unknown outputs | 0 | 0 | typical | met | C |
 | Zero spread over the 40 seeds (own row) | at most 1.4 uA sigma | 1.39 uA | slow_cold | met | A |
 | Logic's code against the deck's search (own rows) | 0 | 1 LSB, and 1 LSB on 5 of 6 seeds | slow_cold | open | B |
@@ -63,6 +69,9 @@ Open items, with their best figures, are in signoff/pending.
 | Least saturation margin, 0.85 and 0.95 V common mode, +-112 mV (own row) | at least 0 mV | 21.0 mV | fast_hot | met | B |
 | Trim searched at -20 C and read at 85 C, no mismatch (own row) | at most 2 % FS | 0.53 % FS | slow_cold | met | B |
 | Planted fault: B1's body on vss | dc_transfer must fail | 69.6 % FS | slow_cold | caught | B |
+| Core alone, frequency for 1 % error at 50 % FS (extracted) | at least 10 MHz | 29.96 MHz (42.45 at typical, above 80 at slow_cold) | fast_hot | met | D |
+| Core layout: Magic's full rules, the kit's KLayout deck, LVS against spice/core.spice | clean | clean | | met | D |
+| Planted layout fault: a cascode well off the sinks' deep n-well | LVS must fail | caught | | caught | D |
 | DC transfer, 30 % against 100 % FS DC, no mismatch (own row) | at most 2 % FS | 0.48 % FS | fast_hot | met | B |
 | Same, input common mode 0.85 and 0.95 V (own row) | at most 2 % FS | 0.49 % FS | fast_hot, 0.85 V | met | B |
 | Trim code without mismatch at the corners (own row) | 120 to 136 | 125 to 130 | | met | B |
