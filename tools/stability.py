@@ -30,6 +30,8 @@ def control(probes):
     for level_index, level in enumerate(INPUTS):
         lines.append(f"alterparam vdiff = {level}")
         for name, node, path in probes:
+            if name == OTA_LOOP[0] and level_index not in OTA_LEVELS:
+                continue
             stem = f"{name}_{level_index}"
             lines += [f"alterparam {name}_v = 1", f"alterparam {name}_i = 0", "reset", "ac dec 20 10 3g",
                       f"wrdata {stem}_voltage.txt v({path}.{node})",
