@@ -3,7 +3,7 @@ CONFIG := signoff/imarc.toml
 RTL := rtl/imarc_cal.sv rtl/imarc_cal_cosim.sv
 VVP := build/rtl/imarc_cal.vvp
 
-.PHONY: all rtl function unit test crossings contribution plots layout clean
+.PHONY: all rtl function unit test crossings contribution plots layout model records clean
 
 all: function
 
@@ -39,6 +39,18 @@ crossings: rtl
 # zero spread at slow_cold over 40 seeds, one part's mismatch at a time, outside CI
 contribution:
 	python3 tools/contribution.py slow_cold
+
+# the model with the transistors' parameters at typical, then its demonstration and the long records
+PARAMS := build/model/spec/model/typical/imarc.params
+MODEL := rtl/imarc_cal.sv model/imarc.sv
+
+model:
+	signoff sim $(CONFIG) model --corner typical --out build/model
+	iverilog -g2012 -o build/model/demo.vvp $(MODEL) model/demo_tb.sv
+	vvp -n build/model/demo.vvp +imarc_params=$(PARAMS)
+
+records: model
+	python3 tools/records.py $(PARAMS) build/records
 
 # datasheet curves from the logs of the last full run, and the core's layout
 plots: layout

@@ -176,8 +176,10 @@ module imarc (
             iz = 0.0;
 
         // CORE
-        // Both halves of the loop feed sum, so each squared current counts twice there.
-        trim_term      = lsb * (io + iz) * (code - code_mid + dac_offset_lsb);
+        // Both halves of the loop feed sum, so each squared current counts twice there. The trim
+        // current t into the A positions adds t (I_o - I_x) to each half's product, whose chopped
+        // mean is t I_o, so the trim term does not follow I_z.
+        trim_term      = lsb * io * (code - code_mid + dac_offset_lsb);
         residual       = 2.0 * (ix * ix - iz * iz) + z0 - trim_term;
         ir_target      = residual / (io + iz);
         ir             = core_decay * ir + core_last * ir_target_last + core_now * ir_target;

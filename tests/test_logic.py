@@ -12,7 +12,7 @@ PARAMS = logic.read_params(open(logic.BASE).read())
 def residual(params, z0, code, current, bias=None):
     """The model's residual into sum at zero input, in squared-current units."""
     bias = params["ios"] if bias is None else bias
-    trim = params["lsb"] * (params["io"] + current) * (code - params["code_mid"] + params["dac_offset_lsb"])
+    trim = params["lsb"] * params["io"] * (code - params["code_mid"] + params["dac_offset_lsb"])
     return 2 * (bias ** 2 - current ** 2) + z0 - trim
 
 
@@ -54,7 +54,7 @@ def test_code_pins_at_both_ends():
 
 @pytest.mark.parametrize("ideal", [0.5, 64.5, 128.05, 200.5, 258.5])
 @pytest.mark.parametrize("zref", [0, 3])
-def test_pedestal_is_upper_zero_of_residual(ideal, zref):
+def test_pedestal_is_zero_of_residual(ideal, zref):
     z0 = logic.loop_zero(PARAMS, ideal, logic.hold_current(PARAMS, zref))
     code = logic.searched_code(ideal)
     found = logic.pedestal(PARAMS, z0, code)

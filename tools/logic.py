@@ -62,7 +62,7 @@ def hold_current(params, zref):
 
 def loop_zero(params, ideal, hold):
     """z0 that puts the zero of the calibration residual at the ideal code."""
-    step = params["lsb"] * (params["io"] + hold)
+    step = params["lsb"] * params["io"]
     return step * (ideal - params["code_mid"] + params["dac_offset_lsb"]) - 2 * (params["ios"] ** 2 - hold ** 2)
 
 
@@ -74,15 +74,11 @@ def searched_code(ideal):
 def pedestal(params, z0, code):
     """I_z at zero input after calibration, where 2(I_os^2 - I_z^2) + z0 - t(code) is zero.
 
-    I_z starts near G_z (V_cut - V_sum) when cal is released, above both roots, so the loop rests on
-    the upper one. Without a root the residual stays negative, vavg runs to its clamp and I_z is zero.
+    Without a root the residual stays negative, vavg runs to its clamp and I_z is zero.
     """
-    slope = params["lsb"] * (code - params["code_mid"] + params["dac_offset_lsb"])
-    constant = params["io"] * slope - 2 * params["ios"] ** 2 - z0
-    discriminant = slope ** 2 - 8 * constant
-    if discriminant < 0:
-        return 0.0
-    return max(0.0, (-slope + math.sqrt(discriminant)) / 4)
+    trim = params["lsb"] * params["io"] * (code - params["code_mid"] + params["dac_offset_lsb"])
+    square = (z0 + 2 * params["ios"] ** 2 - trim) / 2
+    return math.sqrt(square) if square > 0 else 0.0
 
 
 def plusargs(case, params):

@@ -97,18 +97,46 @@ before this README was written. On the earlier commits of this change they were 
 ## Using it
 
 The project needs these tools on the PATH: ngspice 45 with d_cosim and Icarus support, Icarus Verilog
-13, Python 3 with pytest, GNU make, and the sign-off command `signoff`, which judges every row of the
-specification. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that all
+13, Magic 8.3 with the kit's rc file, Python 3 with pytest, GNU make, the kit's stock OpenROAD flow at
+$FLOW_HOME, and the sign-off command `signoff`, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that all
 that failed is listed in signoff/pending. The kit is read from $PDK_ROOT/sky130A.
 
 - `make` builds the logic for co-simulation and runs the whole circuit at typical (the function bench):
   calibration by the logic from power-up, then 100 % and 50 % FS sines at 1 MHz.
-- `make test` is what CI runs: the unit tests of the bench scripts, then `signoff run` on every
-  configuration in signoff/.
+- `make test` is what CI runs: the unit tests of the bench scripts, the core's layout, then
+  `signoff run` on every configuration in signoff/.
+- `make layout` draws the core in Magic (layout/*.tcl) into build/layout and checks each cell in
+  Magic's full rules. signoff/core.toml holds its LVS, the kit's DRC deck and its own row.
+- `make model` takes the model's parameters from the transistors at typical (the model bench) and
+  runs the model's demonstration: calibration, then FS and 50 % FS sines.
+- `make records` runs the records too long for CI on the model with those parameters: linearity at
+  crest factors 1 to 5, a noise-like record, and the function bench's record for a speed comparison.
 - `make crossings` runs the short benches at the crossings of the ranges, outside CI.
 - `make contribution` ranks the parts of the circuit by their share of the zero spread at slow_cold
   over 40 mismatch seeds, outside CI.
 - `make plots` draws the datasheet's curves from the logs of the last full run (it needs matplotlib).
+
+## The model
+
+model/imarc.sv is a real-number model of the whole IP for chip simulations. It instantiates the
+calibration RTL unchanged, so the SAR, the chopper's toggle and the sequence are those of the
+silicon, and its analog part follows the circuit's equations block by block (doc/datasheet.rst,
+Model). The input is a real differential voltage `vin` with its common mode `vcm`, and `iout` is a
+real current in amperes; the other pins are those of the IP.
+
+Every parameter comes from a file given as `+imarc_params=PATH`, and a missing file or name stops
+the simulation. The model bench writes that file from block simulations of the transistors at a
+corner (`make model` leaves the typical one in build/model/spec/model/typical/imarc.params). Both
+simulators run it:
+
+    iverilog -g2012 -o sim.vvp rtl/imarc_cal.sv model/imarc.sv your_tb.sv
+    vvp -n sim.vvp +imarc_params=imarc.params
+
+    verilator --binary --timing --timescale 1ns/1ps --no-sched-zero-delay --top-module your_tb \
+        rtl/imarc_cal.sv model/imarc.sv your_tb.sv
+
+Verilator needs the two flags because the RTL carries no timescale and the model's time step is
+read from the file at run time.
 
 ## Layout of the repository
 
@@ -116,9 +144,12 @@ that failed is listed in signoff/pending. The kit is read from $PDK_ROOT/sky130A
 |---|---|
 | spice/ | one subcircuit a block; imarc.spice is the top level, logic.spice the co-simulated logic with its cell buffers |
 | rtl/ | calibration sequencer and SAR register, and the flat-vector wrapper for d_cosim |
+| model/ | real-number SystemVerilog model of the whole IP around the calibration RTL, with its demonstration and records testbenches |
+| layout/ | Magic Tcl scripts that draw the core's cells and the core |
+| flow/ | the logic's configuration and constraints for the kit's stock OpenROAD flow |
 | benches/ | ngspice decks, one for each figure of the specification |
 | tools/ | bench scripts that turn what a deck printed into figures, and the command benches |
-| tests/ | unit tests of the bench scripts, and planted faults (tests/faults/) |
+| tests/ | unit tests of the bench scripts, the logic's testbenches (tests/logic/), test inputs (tests/cases/), and planted faults (tests/faults/) |
 | signoff/ | sign-off configuration, the locked limits, and the list of open items |
 | crossings/ | a configuration for the passive crossings, kept out of signoff/ so that CI does not run it |
 | doc/ | datasheet with its plots, design review, design failures, attempts at unmet rows, recorded runs |
