@@ -66,3 +66,26 @@ fast_hot.
 The shunt gate's capacitance is set by the copies' area, which the zero spread needs, and its
 transconductance by I_b, which the supply limit holds near 12 uA. The three rows cannot all be
 met with the copies on the shunt gate (design review R22).
+
+Model agreement (at most 1 % FS, DC transfer from 10 to 100 % FS)
+-----------------------------------------------------------------
+
+The model takes the transistors' searched code and their residual at that code (R5), and the row
+compares both DC transfers at that code. The 10 % FS point decides, because one LSB of zero moves
+it by about 2.4 % FS. Typical and fast_hot meet the row in every attempt; slow_cold does not.
+
+1. z0 from the search's own residual reading (2 us from 1.75 us after the reset opens), trim term
+   proportional to I_o + I_z. ``signoff sim ... model agreement --corner slow_cold``: 2.83 % FS,
+   codes 125 and 125; 0.55 % FS at typical and 0.37 % FS at fast_hot.
+2. z0 from a 10 us reading at the searched code (3.75 to 13.75 us). At slow_cold that reading sits
+   1.7 LSB below the 2 us one, and the model's own search then ended one code lower (124): 3.06 %
+   FS. Not kept.
+3. Trim term independent of I_z (the trim current into the A positions enters each half's product
+   as t I_o after the chopper), z0 as in 1. slow_cold: 2.59 % FS, codes 125 and 125, the model at
+   0.743 uA and the transistors at 0.560 uA at 10 % FS.
+
+The transistors' own operating points at slow_cold move with what ran before them in the session:
+at code 125 without the search before them they give 0.206 uA at 10 % FS and 6.271 uA at 100 %,
+with sum at 0.8131 V, and after the search 0.560 uA, 6.298 uA and 0.8194 V. The cause is not found.
+The mismatch bench reads its operating points after the same search, so it may carry the same
+effect.
