@@ -111,6 +111,12 @@ circuit).
    * - Supply current
      - full-scale sine, typical
      - 391 uA (transient of the analog part at code 128, commit 177cc75)
+   * - Crest factor 3.16 against a sine of equal RMS
+     - 50 % FS, 10 % duty pulses at 1 us (model)
+     - 0.82 % FS at typical (``make model``, commit a4d0d73)
+   * - Linearity at crest factors 1 to 5
+     - 10 to 100 % FS, line through 20 and 80 % (model)
+     - 0.20 to 0.74 % FS, the largest at crest factor 5 (doc/recorded_runs.rst)
 
 Curves
 ------
@@ -133,6 +139,30 @@ whose linearity and bandwidth runs finished at every corner.
    six cascode wells below it, the loop below them, and the master mirror on the right. The core
    alone holds 1 % of reading at 50 % FS up to 29.96 MHz at fast_hot, 42.45 MHz at typical and
    beyond 80 MHz at slow_cold (extracted, run D of the README).
+
+Model
+-----
+
+model/imarc.sv is a real-number model of the whole IP for chip simulations, in Icarus and
+Verilator. It instantiates the calibration RTL unchanged and follows the circuit one block at a
+time:
+
+- the chopper's sign c follows the RTL's chop output;
+- the V-to-I gives I_x = c G_x v_d + I_os through its pole, with v_d = 0 while cal is high, and
+  clipped at +-I_o, where the positions run out of current;
+- the core gives the residual 2 (I_x^2 - I_z^2) + z_0 - t(code) in squared-current units, which
+  reaches sum divided by I_o + I_z through the core's pole;
+- C_avg integrates that current, and zgen turns vavg into I_z = G_z (V_cut - vavg), zero beyond
+  the cut-off, with vavg held at its clamp;
+- during calibration I_z is held at the zref current, and the latch decides on the sign of the
+  integrated residual at the strobe;
+- iout = I_z.
+
+Its parameters come from a file, ``+imarc_params=PATH``, which the model bench writes from block
+simulations of the transistors at a corner, with the transistors' own trim code and their residual
+at that code. ``make model`` leaves the typical file in build/model. The model's port list, the
+simulator commands and the flags Verilator needs are in the README. On the function bench's 368 us
+record the model ran about 130 times faster than the transistors.
 
 Known limits
 ------------

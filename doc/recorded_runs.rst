@@ -173,3 +173,55 @@ On the schematic, the same bench gave 164.5 MHz at typical, so the drawn wiring 
 take most of the core's speed. The supply bench at typical with the extracted core in the whole
 circuit gave 391.0 uA and code 127, against 391.1 uA and code 127 on the schematic, and took
 1056 s against 226 s of wall time on one thread, which is why the whole-circuit benches keep the schematic.
+
+The model
+---------
+
+``make records`` ran on the model with the parameters that ``make model`` took from the
+transistors at typical (the model bench, on the tree of commit a4d0d73: code 127, G_x 49.89 uS,
+I_o 19.92 uA, V-to-I pole 53.4 MHz). Every figure in this section is the model's.
+
+Linearity against the line through 20 and 80 %, 10 to 100 % of full scale, in % of full scale. The
+crest factors follow Table I of the version I converter in "New Techniques for High-Frequency
+RMS-to-DC Conversion Based on a Multifunctional V-to-I Convertor", measured there at a 100 Hz
+repetition: DC, a sine, and unipolar pulses of 25, 10 and 4 % duty, here at a 1 us period. Full
+scale is 141.4 mV RMS, or less where the peak would exceed I_o R_c (about 400 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crest factor
+     - Full scale
+     - Model, peak error
+     - Table I, version I
+   * - 1 (DC)
+     - 141.4 mV
+     - 0.23 % FS
+     - 0.6 % FS
+   * - 1.41 (sine)
+     - 141.4 mV
+     - 0.23 % FS
+     - 0.2 % FS
+   * - 2
+     - 141.4 mV
+     - 0.20 % FS
+     - 0.2 % FS
+   * - 3.16
+     - 126.3 mV
+     - 0.26 % FS
+     - 0.7 % FS
+   * - 5
+     - 79.8 mV
+     - 0.74 % FS
+     - 1.0 % FS
+
+A 2 ms record of Gaussian noise through a 5 MHz first-order filter, at 50 % FS, reads 4.85 % below
+a sine of equal RMS. A first-order filter leaves a long tail of noise power, and behind it the
+V-to-I's pole at 53 MHz keeps only f_V / (f_n + f_V) of that power, about 91.4 %, or 4.4 % less
+RMS. Band-limited inputs with a steeper edge lose far less.
+
+The model ran the function bench's 368 us record (calibration from power-up, then the FS and 50 %
+FS sines) in 5.9 s of wall time, and the transistors at typical in 775 s (``signoff sim ...
+function --corner typical`` on the tree of commit 07d9700, one ngspice thread, on a machine loaded
+with other runs), so the model is about 130 times faster on that record. The model read 7.056 and
+3.534 uA against the transistors' 6.981 and 3.470 uA, and both ended the search at code 127.
