@@ -140,8 +140,12 @@ def line_fit(xs, ys):
 
 
 def transconductor(values):
-    """G_z and V_cut of zgen from the operating points, as iout = G_z (V_cut - vavg)."""
-    names = [point(level, state) for level in LEVELS for state in CHOP_STATES]
+    """G_z and V_cut of zgen from the operating points, as iout = G_z (V_cut - vavg).
+
+    Only the levels up to half scale enter the line. zgen's PMOS bends the line at higher currents,
+    and the cut-off that sets the clamp lies at the low end.
+    """
+    names = [point(level, state) for level in LEVELS if level <= 50 for state in CHOP_STATES]
     vavg = need(values, *(f"vavg_{name}" for name in names))
     iout = need(values, *(f"iout_{name}" for name in names))
     slope, intercept = line_fit(vavg, iout)
