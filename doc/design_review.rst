@@ -203,9 +203,9 @@ still fails.
        therefore not turned into a rounding, and the trim residual budget of +-0.5 LSB holds as
        0 to 1 LSB. Found in the real-number model's equations (a sweep of z0 over 12 values gave
        codes of floor(mid + k - 0.5) in every case). On the transistors, the residuals at the
-       searched code of run A's 40 mismatch seeds at slow_cold lie between -0.009 and 0.043 uA
+       searched code of the 40 mismatch seeds at slow_cold (``bash .ci/run`` on commit e2fe2cb) lie between -0.009 and 0.043 uA
        (-0.3 to 1.6 LSB), which agrees with a residual of 0 to 1 LSB widened by the latch.
      - moderate
      - Not fixed. An offset applied during the search only (a half-LSB current switched by cal),
        or a final half-LSB step after the last decision, would centre the residual.
-     - residual_ua of the mismatch bench over the 40 seeds (run A in the README).
+     - residual_ua of the mismatch bench over the 40 seeds.

@@ -33,52 +33,49 @@ RMS-to-DC Conversion Based on a Multifunctional V-to-I Convertor" (IEEE JSSC, 19
 The core is drawn (`make layout`), and its own row runs on its extracted netlist in
 signoff/core.toml. The whole-circuit rows still simulate the core's schematic with estimated wire
 loads, because the extracted core made a bench about five times slower (signoff/pending,
-core_extracted). The worst value over the corners of each row is given, at the corner named. These
-runs made them, and the last column names the run:
+core_extracted). Every figure below comes from one run, `bash .ci/run` on a fresh clone of commit
+e2fe2cb with an empty HOME (4953 s of wall time on 8 cores), and is the worst value over the
+corners, at the corner named. Figures marked model come from the real-number model with the
+transistors' parameters at that corner; the others are transistor-level. Open items, with their
+best figures, are in signoff/pending.
 
-- A: the runs of `bash .ci/run` on a fresh clone of commit 177cc75 that ended before the run was
-  stopped for time (function, linearity, bandwidth and mismatch at every corner and seed).
-- B: `signoff sim signoff/imarc.toml BENCH` on a clone of commit a316ea0, whose circuit is that of
-  177cc75.
-- C: earlier `signoff sim` runs named in doc/attempts.rst and doc/recorded_runs.rst.
-- D: `signoff run signoff/core.toml` on the tree of commit 33fcd7d (the drawn core, extracted).
-- E: `signoff sim signoff/imarc.toml flow` on the tree of commit ed8c462.
+| Row | Limit | Result | Worst at | Status |
+|---|---|---|---|---|
+| Output at FS sine against 7.071 uA, calibrated by the logic | at most 5 % | 1.27 % | typical | met |
+| Output at 50 % FS against half the output at FS | at most 2 % FS | 0.32 % FS | slow_cold | met |
+| Linearity, 20 to 100 % FS at 1 MHz, against the 20/80 % line | at most 2 % FS (stretch 1) | 0.50 % FS | slow_cold | met, stretch met |
+| Crest factor 3.16 against a sine, 50 % FS (model) | at most 2 % FS | 1.24 % FS (1.19 after the model bench's zgen fit was limited to half scale, signoff sim on commit 7f154a3) | fast_hot | met |
+| Frequency for 1 % error at 50 % FS | at least 10 MHz | 2.51 MHz (5.32 at fast_hot, 8.58 at typical) | slow_cold | open |
+| Mismatch, 30 % FS DC within 2 % FS, trim searched per seed | at least 38 of 40 | 36 of 40 | slow_cold | open |
+| Calibration, cycles of a 1 MHz clock | at most 136 | 128.3 | slow_cold | met |
+| Model against transistors, DC transfer (model and transistors) | at most 1 % FS | 2.59 % FS (0.50 at typical, 0.24 at fast_hot; 2.61 at slow_cold on commit 7f154a3) | slow_cold | open |
+| Averaging loop phase margin, 10 to 100 % FS | at least 55 deg | 88.2 deg | fast_hot | met |
+| OTA in its own capacitive loop | at least 60 deg | 81.0 deg | fast_hot | met |
+| Worst local loop of the V-to-I and the core | at least 55 deg | 58.7 deg | fast_hot | met |
+| Start-up, settling after a step from zero to 10 % FS | at most 1000 us | 738.5 us | slow_cold | met |
+| Supply current at FS | at most 400 uA | 391.1 uA | typical | met |
+| Logic bench around the model | 0 failures | 0 | | met |
+| Reset test of the logic, unknown outputs | 0 | 0 | | met |
+| Routed logic, worst setup and hold slack (slow and fast corners, 5 % derate) | 0 ns or more | 598.56 ns setup, 0.20 ns hold | | met |
+| Routed logic, violations left by the router | 0 | 0 | | met |
+| Core alone, frequency for 1 % error at 50 % FS (extracted) | at least 10 MHz | 29.96 MHz (42.45 at typical, above 80 at slow_cold) | fast_hot | met |
+| Core layout: Magic's full rules, the kit's KLayout deck, LVS against spice/core.spice | clean | clean | | met |
+| DC transfer, 30 % against 100 % FS DC, no mismatch (own row) | at most 2 % FS | 0.48 % FS | fast_hot | met |
+| Same, input common mode 0.85 and 0.95 V, and a 50 mV drift after calibration (own rows) | at most 2 % FS | 0.49 % FS | fast_hot | met |
+| Trim searched at -20 C and read at 85 C, no mismatch (own row) | at most 2 % FS | 0.53 % FS | slow_cold | met |
+| Trim code without mismatch at the corners, and at -20 and 85 C (own rows) | 120 to 136 | 125 to 130 | | met |
+| Zero spread over the 40 seeds (own row) | at most 1.4 uA sigma | 1.394 uA | slow_cold | met |
+| Logic's code against the deck's search (own rows) | 0 | 1 LSB at slow_cold and typical, and on 4 of 6 seeds | slow_cold | open |
+| Least saturation margin, 0.85 and 0.95 V common mode, +-112 mV (own row) | at least 0 mV | 21.0 mV | fast_hot | met |
 
-Open items, with their best figures, are in signoff/pending.
+Planted faults, each applied to a copy by the sign-off command:
 
-| Row | Limit | Result | Worst at | Status | Run |
-|---|---|---|---|---|---|
-| Output at FS sine against 7.071 uA, calibrated by the logic | at most 5 % | 1.27 % | typical | met | A |
-| Output at 50 % FS against half the output at FS | at most 2 % FS | 0.32 % FS | slow_cold | met | A |
-| Linearity, 20 to 100 % FS at 1 MHz, against the 20/80 % line | at most 2 % FS (stretch 1) | 0.50 % FS | slow_cold | met, stretch met | A |
-| Crest factor 3.16 against a sine, 50 % FS (model) | at most 2 % FS | not built | | open | |
-| Frequency for 1 % error at 50 % FS | at least 10 MHz | 2.51 MHz (8.58 at typical) | slow_cold | open | A |
-| Mismatch, 30 % FS DC within 2 % FS, trim searched per seed | at least 38 of 40 | 36 of 40 | slow_cold | open | A |
-| Calibration, cycles of a 1 MHz clock | at most 136 | 128.3 | slow_cold | met | B |
-| Model against transistors, DC transfer | at most 1 % FS | not built | | open | |
-| Logic bench around the model | 0 failures | not built | | open | |
-| Routed logic, worst setup and hold slack (slow and fast corners, 5 % derate) | 0 ns or more | 598.56 ns setup, 0.20 ns hold | | met | E |
-| Routed logic, violations left by the router | 0 | 0 | | met | E |
-| Reset test of the logic in Icarus, unknown outputs | 0 | 0 | typical | met | C |
-| Zero spread over the 40 seeds (own row) | at most 1.4 uA sigma | 1.39 uA | slow_cold | met | A |
-| Logic's code against the deck's search (own rows) | 0 | 1 LSB, and 1 LSB on 5 of 6 seeds | slow_cold | open | B |
-| Supply current at FS | at most 400 uA | 391.1 uA | typical | met | B |
-| OTA in its own capacitive loop | at least 60 deg | 72.2 deg | fast_hot | met | B |
-| Worst local loop of the V-to-I and the core | at least 55 deg | 58.7 deg | fast_hot | met | B |
-| Averaging loop phase margin, 10 to 100 % FS | at least 55 deg | 88.2 deg | fast_hot, 100 % FS | met | C (commit 730205d) |
-| Least saturation margin, 0.85 and 0.95 V common mode, +-112 mV (own row) | at least 0 mV | 21.0 mV | fast_hot | met | B |
-| Trim searched at -20 C and read at 85 C, no mismatch (own row) | at most 2 % FS | 0.53 % FS | slow_cold | met | B |
-| Planted fault: B1's body on vss | dc_transfer must fail | 69.6 % FS | slow_cold | caught | B |
-| Core alone, frequency for 1 % error at 50 % FS (extracted) | at least 10 MHz | 29.96 MHz (42.45 at typical, above 80 at slow_cold) | fast_hot | met | D |
-| Core layout: Magic's full rules, the kit's KLayout deck, LVS against spice/core.spice | clean | clean | | met | D |
-| Planted layout fault: a cascode well off the sinks' deep n-well | LVS must fail | caught | | caught | D |
-| DC transfer, 30 % against 100 % FS DC, no mismatch (own row) | at most 2 % FS | 0.48 % FS | fast_hot | met | B |
-| Same, input common mode 0.85 and 0.95 V (own row) | at most 2 % FS | 0.49 % FS | fast_hot, 0.85 V | met | B |
-| Trim code without mismatch at the corners (own row) | 120 to 136 | 125 to 130 | | met | B |
-
-The start-up row, common_mode_drift and trim_centre_temperature were not rerun on this circuit
-before this README was written. On the earlier commits of this change they were met at typical
-(start-up 698 us, drift 0.44 % FS, codes 128 and 129 at -20 and 85 C).
+| Fault | Must fail | Result |
+|---|---|---|
+| B1's body on vss instead of its p-well | dc_transfer | caught |
+| The SAR decision inverted | logic_bench | caught |
+| The sinks' deep n-well drawn short, one cascode well on the substrate | LVS of the core | caught |
+| R_c drawn at half length, so the pulses of crest factor 3.16 clip | crest_factor | not caught in the CI run, because the parameter step refused zgen's line at fast_hot; with the line fitted up to half scale (commit 7f154a3) the row fails at every corner of a patched copy, 2.28 to 15.99 % FS (signoff sim) |
 
 ## Ports
 
