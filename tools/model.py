@@ -11,7 +11,7 @@ from runs import ROOT, inline, insert_probe, simulate  # noqa: E402
 # DESIGN CONSTANTS
 STEP_NS = 1.0
 CODE_MID = 128
-DAC_OFFSET_LSB = 0.5  # the DAC's built-in half step, which makes the search round
+DAC_OFFSET_LSB = 0.5  # the DAC's built-in half step
 LATCH_OFFSET = 0.0  # not measured, the latch is taken as ideal
 PRECISE_UNITS = 4  # units of the core's precise array in each position
 
