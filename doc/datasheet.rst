@@ -175,4 +175,8 @@ Known limits
   of temperature after calibration needs a new calibration through rst_n. Without mismatch, a trim
   searched at -20 C and read at 85 C leaves 1.58 % FS at a 30 % FS input (drift bench, slow_cold).
 - zref other than 00 leaves a pedestal: the output follows sqrt(mean(I_x^2) + I_h^2).
+- The search leaves a residual of 0 to 1 LSB at the core output (design review R23), and the loop
+  takes its root: at zero input the output can rest at up to about 0.5 uA (7 % FS) at zref 00, and
+  readings below about 10 % FS carry that term (model equations, with I_o = 20 uA and 27 nA per
+  LSB).
 - The mismatch yield and the bandwidth are below the specification's; see signoff/pending.
