@@ -17,7 +17,7 @@ RMS-to-DC Conversion Based on a Multifunctional V-to-I Convertor" (IEEE JSSC, 19
           (R_c 20 kohm,      │ precise array less shunt copies │
            divider in cal,   │ master cell for C and 2 I_o     │
            chopper)          ▼ D drains                        │
-                      sum ◄── 2 I_o (bias)                     │
+                      sum ◄── 2 I_o (master mirror)            │
                        │  └──► 2 I_z sunk (zgen)               │
                integ (C_avg 20 pF, reset)                      │
                        │                                       │
