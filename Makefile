@@ -3,7 +3,7 @@ CONFIG := signoff/imarc.toml
 RTL := rtl/imarc_cal.sv rtl/imarc_cal_cosim.sv
 VVP := build/rtl/imarc_cal.vvp
 
-.PHONY: all rtl function unit test crossings contribution plots layout model records clean
+.PHONY: all rtl function unit test crossings contribution plots layout extract model records clean
 
 all: function
 
@@ -20,12 +20,20 @@ function: rtl
 unit:
 	python3 -m pytest -q tests
 
-# what CI runs
-test: rtl unit layout
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+# what CI runs: the configurations side by side, each into its own log, printed in turn
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: rtl unit extract
+	@mkdir -p build/runs; rm -f build/runs/*
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( signoff run $$config > build/runs/$$name.log 2>&1; echo $$? > build/runs/$$name.rc ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; cat build/runs/$$name.log; \
+		test "$$(cat build/runs/$$name.rc 2>/dev/null)" = 0 || status=1; \
+	done; exit $$status
 
 # short benches at the crossings of the ranges, outside CI: fast and hot at the low supply,
 # slow and cold at the high supply, then slow transistors with low passives and fast ones with
@@ -67,6 +75,14 @@ build/layout/core/core.gds: layout/lib.tcl layout/core.tcl $(CELLS:%=layout/%.tc
 	for cell in $(CELLS) core; do \
 		$(MAGIC) layout/$$cell.tcl && test -f build/layout/$$cell/$$cell.clean || exit 1; \
 	done
+
+# the core's netlist that imarc.toml simulates: Magic's extraction (signoff extract, which also
+# matches it against spice/core.spice), with each transistor's fingers merged into one instance
+extract: build/extracted/core_merged.spice
+
+build/extracted/core_merged.spice: build/layout/core/core.gds spice/core.spice tools/merge_fingers.py
+	signoff extract signoff/core.toml core
+	python3 tools/merge_fingers.py build/extracted/core.spice spice/core.spice $@
 
 clean:
 	rm -rf build

@@ -159,3 +159,24 @@ Magic exits with 0 when a script fails
 Via stacks below the metal3 minimum area
    A via2 and a via3 on one spot leave 0.12 um^2 of metal3, under the 0.24 um^2 minimum. Each
    landing on the loop's metal2 now carries a 0.6 um square of metal3.
+
+Extracted core
+--------------
+
+Magic's finger-level netlist made whole-circuit benches five times slower
+   Magic extracts every finger of a drawn transistor as a device of its own, 894 instances in
+   the core against 62 in its schematic, and the supply bench at typical took 1056 s against 226 s
+   on the schematic (signoff sim on the tree of commit 33fcd7d). ``make extract`` now merges the
+   fingers that share model, size and nets into one instance with m and mult equal to their
+   count (tools/merge_fingers.py), which keeps each finger's width for the kit's size terms and
+   the mismatch of the whole transistor; imarc.toml simulates that netlist under ``extracted``,
+   and signoff matches it against the core's schematic before every run.
+
+A schematic-only fault no longer reached the simulated core
+   With the extracted core in the whole-circuit benches, the planted fault that put B1's body
+   on vss in spice/core.spice left the drawn core unchanged. signoff then refused the extracted
+   netlist as no extraction of the patched cell, so no row was measured, and a row that is not
+   measured is no catch. That slip is now planted in signoff/core.toml, where LVS catches it, and
+   the whole-circuit fault is one drawn and entered alike (an array row wired to B1 instead of A1,
+   rebuilt by ``make extract``), caught by dc_transfer: 14.3 % FS at typical on a patched copy
+   (signoff sim, mismatch bench, no mismatch).

@@ -21,13 +21,13 @@ XKM mast vcp um vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 
 * Each position carries I_P - I_b +- I_x = I_o +- I_x. The sinks hang on the fast shunt gates
 * and are the only copies in the signal path.
 XSa1 sa1 ctl_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8 $ eight shunt fingers, copies I_b - I_x
-XKa1 pa1 gate_p sa1 sa1 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8 $ follower replica, holds the copy at the shunt's V_DS
+XFa1 pa1 gate_p sa1 sa1 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8 $ follower replica, holds the copy at the shunt's V_DS
 XSb1 sb1 ctl_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8 $ eight shunt fingers, copies I_b + I_x
-XKb1 pb1 gate_n sb1 sb1 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8 $ follower replica, holds the copy at the shunt's V_DS
+XFb1 pb1 gate_n sb1 sb1 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8 $ follower replica, holds the copy at the shunt's V_DS
 XSa2 sa2 ctl_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8 $ eight shunt fingers, copies I_b + I_x
-XKa2 pa2 gate_n sa2 sa2 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8 $ follower replica, holds the copy at the shunt's V_DS
+XFa2 pa2 gate_n sa2 sa2 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8 $ follower replica, holds the copy at the shunt's V_DS
 XSb2 sb2 ctl_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8 $ eight shunt fingers, copies I_b - I_x
-XKb2 pb2 gate_p sb2 sb2 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8 $ follower replica, holds the copy at the shunt's V_DS
+XFb2 pb2 gate_p sb2 sb2 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8 $ follower replica, holds the copy at the shunt's V_DS
 
 * MASTER CELL
 * Two fingers of each shunt take (I_b - I_x)/4 + (I_b + I_x)/4, so I_x cancels as a current and

@@ -30,18 +30,6 @@ cw_vavg vavg vss 30f
 cw_vref vref vss 20f
 cw_iout iout vss 20f
 
-* The core's own wiring, estimated until its extracted netlist is simulated.
-cw_core_pa1 pa1 vss 10f
-cw_core_pa2 pa2 vss 10f
-cw_core_pb1 pb1 vss 10f
-cw_core_pb2 pb2 vss 10f
-cw_core_c1 c1 vss 8f
-cw_core_c2 c2 vss 8f
-cw_core_sum sum vss 15f
-cw_core_ib ib_core vss 20f
-cw_core_sp sp vss 15f
-cw_core_sq1 sq1 vss 5f
-cw_core_sq2 sq2 vss 5f
 .ends imarc_analog
 
 * WHOLE IP

@@ -31,9 +31,10 @@ RMS-to-DC Conversion Based on a Multifunctional V-to-I Convertor" (IEEE JSSC, 19
 ## Results
 
 The core is drawn (`make layout`), and its own row runs on its extracted netlist in
-signoff/core.toml. The whole-circuit rows still simulate the core's schematic with estimated wire
-loads, because the extracted core made a bench about five times slower (signoff/pending,
-core_extracted). Every figure below comes from one run, `bash .ci/run` on a fresh clone of commit
+signoff/core.toml. The whole-circuit rows simulate the extracted core too, with each transistor's
+fingers merged into one instance (`make extract`); the other blocks are schematics with estimated
+wire loads. The figures below are from the last run before that change, on the core's schematic:
+every figure comes from one run, `bash .ci/run` on a fresh clone of commit
 e2fe2cb with an empty HOME (4953 s of wall time on 8 cores), and is the worst value over the
 corners, at the corner named. Figures marked model come from the real-number model with the
 transistors' parameters at that corner; the others are transistor-level. Open items, with their
@@ -72,10 +73,11 @@ Planted faults, each applied to a copy by the sign-off command:
 
 | Fault | Must fail | Result |
 |---|---|---|
-| B1's body on vss instead of its p-well | dc_transfer | caught |
+| One row of the precise array wired to B1 instead of A1, drawn and entered alike | dc_transfer | 14.3 % FS at typical on a patched copy (signoff sim); not yet through a CI run |
+| B1's body entered on vss in the core's schematic only | LVS of the core | not yet through a CI run |
 | The SAR decision inverted | logic_bench | caught |
 | The sinks' deep n-well drawn short, one cascode well on the substrate | LVS of the core | caught |
-| R_c drawn at half length, so the pulses of crest factor 3.16 clip | crest_factor | not caught in the CI run, because the parameter step refused zgen's line at fast_hot; with the line fitted up to half scale (commit 7f154a3) the row fails at every corner of a patched copy, 2.28 to 15.99 % FS (signoff sim) |
+| R_c drawn at half length, so the pulses of crest factor 3.16 clip | crest_factor | caught: the CI run of commit 4a696c7 ended with exit 0, which needs every fault caught; 2.28 to 15.99 % FS on a patched copy (signoff sim on commit 7f154a3) |
 
 ## Ports
 
@@ -100,8 +102,13 @@ that failed is listed in signoff/pending. The kit is read from $PDK_ROOT/sky130A
 
 - `make` builds the logic for co-simulation and runs the whole circuit at typical (the function bench):
   calibration by the logic from power-up, then 100 % and 50 % FS sines at 1 MHz.
-- `make test` is what CI runs: the unit tests of the bench scripts, the core's layout, then
-  `signoff run` on every configuration in signoff/.
+- `make test` is what CI runs: the unit tests of the bench scripts, the core's layout and its
+  extraction, then `signoff run` on every configuration in signoff/, side by side, each printed
+  in turn with its own verdict.
+- `make extract` extracts the drawn core (`signoff extract`, which also matches it against
+  spice/core.spice) and merges each transistor's fingers into one instance with m and mult equal
+  to their count (tools/merge_fingers.py), into build/extracted/core_merged.spice, the core that
+  the whole-circuit benches simulate.
 - `make layout` draws the core in Magic (layout/*.tcl) into build/layout and checks each cell in
   Magic's full rules. signoff/core.toml holds its LVS, the kit's DRC deck and its own row.
 - `make model` takes the model's parameters from the transistors at typical (the model bench) and
