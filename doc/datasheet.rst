@@ -23,8 +23,10 @@ loop has settled, within 1 ms of a step from zero input.
 Every figure below is from the schematic with estimated wire loads unless it says extracted. The
 figures of the chopped circuit come from the CI run named in the README (``bash .ci/run`` on a
 fresh clone) where the table says so; the others are from the first cut and will be redrawn from
-the next run. The core is drawn, and its own bandwidth is taken on its extracted netlist; the
-other blocks are not drawn yet.
+the next run. The core is drawn, and its own bandwidth is taken on its extracted netlist. The
+whole-circuit benches now simulate the extracted core as well (its fingers merged, ``make
+extract``), with the other blocks, which are not drawn yet, as schematics; figures from such runs
+say so.
 
 Operating conditions
 --------------------

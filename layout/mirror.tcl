@@ -105,32 +105,40 @@ proc stub {name y via} {
     lappend ::pins $name $y
 }
 
+# Rows of unit cells from the bottom, each on its net's column or, as a dummy, tied to the rail.
+# Returns the heights at which each net's drains reach its column.
+proc unit_rows {cell x base order rail} {
+    set reach [dict create]
+    set r 0
+    foreach net $order {
+        set y [expr {$base + $::pitch * $r}]
+        set s [row $cell $x $y]
+        set first [lindex $s 0]
+        set last [lindex $s end]
+        m2 [expr {$first - 0.3}] [expr {$rail + 0.3}] [expr {$y - 1.0}]
+        via1 $rail [expr {$y - 1.0}]
+        if {$net eq "dummy"} {
+            m2 [expr {[lindex $s 1] - 0.3}] [expr {$rail + 0.3}] [expr {$y + 1.0}]
+            via1 $rail [expr {$y + 1.0}]
+            bars $cell $y [expr {$first + 0.165}] [expr {$rail + 0.15}]
+        } else {
+            m2 [expr {[dict get $::column $net] - 0.3}] [expr {$last + 0.3}] [expr {$y + 1.0}]
+            column_via $net [expr {$y + 1.0}]
+            dict lappend reach $net [expr {$y + 1.0}]
+            bars $cell $y [expr {$::gateRail - 0.15}] [expr {$last - 0.165}]
+        }
+        incr r
+    }
+    return $reach
+}
+
 # PMOS ARRAY
 # Rows from the bottom. The units are mirrored about the two diode units in rows 9 and
 # 10, and the squared distances from the centre add up the same for C1 + C2 as for sum.
 
 set order {dummy us uc1 uc2 us uc2 us us uc1 ud ud uc1 us us uc2 us uc2 uc1 us dummy}
-set reach [dict create]
-set r 0
-foreach net $order {
-    set y [expr {$pmosRow + $pitch * $r}]
-    set s [row mirror_unit $arrayX $y]
-    set first [lindex $s 0]
-    set last [lindex $s end]
-    m2 [expr {$first - 0.3}] [expr {$vddRail + 0.3}] [expr {$y - 1.0}]
-    via1 $vddRail [expr {$y - 1.0}]
-    if {$net eq "dummy"} {
-        m2 [expr {[lindex $s 1] - 0.3}] [expr {$vddRail + 0.3}] [expr {$y + 1.0}]
-        via1 $vddRail [expr {$y + 1.0}]
-        bars mirror_unit $y [expr {$first + 0.165}] [expr {$vddRail + 0.15}]
-    } else {
-        m2 [expr {[dict get $column $net] - 0.3}] [expr {$last + 0.3}] [expr {$y + 1.0}]
-        column_via $net [expr {$y + 1.0}]
-        dict lappend reach $net [expr {$y + 1.0}]
-        bars mirror_unit $y [expr {$gateRail - 0.15}] [expr {$last - 0.165}]
-    }
-    incr r
-}
+set reach [unit_rows mirror_unit $arrayX $pmosRow $order $vddRail]
+set r [llength $order]
 set top [expr {$pmosRow + $pitch * ($r - 1)}]
 
 foreach net {ud uc1 uc2 us} {
@@ -175,25 +183,7 @@ m1 $vddRail [expr {$pmosRow - 3.2}] $height
 # D C C D in five-finger halves, dummy rows above and below.
 
 set order {dummy md mc mc md dummy}
-set r 0
-foreach net $order {
-    set y [expr {$nmosRow + $pitch * $r}]
-    set s [row mirror_half $halfX $y]
-    set first [lindex $s 0]
-    set last [lindex $s end]
-    m2 [expr {$first - 0.3}] [expr {$vssRail + 0.3}] [expr {$y - 1.0}]
-    via1 $vssRail [expr {$y - 1.0}]
-    if {$net eq "dummy"} {
-        m2 [expr {[lindex $s 1] - 0.3}] [expr {$vssRail + 0.3}] [expr {$y + 1.0}]
-        via1 $vssRail [expr {$y + 1.0}]
-        bars mirror_half $y [expr {$first + 0.165}] [expr {$vssRail + 0.15}]
-    } else {
-        m2 [expr {[dict get $column $net] - 0.3}] [expr {$last + 0.3}] [expr {$y + 1.0}]
-        column_via $net [expr {$y + 1.0}]
-        bars mirror_half $y [expr {$gateRail - 0.15}] [expr {$last - 0.165}]
-    }
-    incr r
-}
+unit_rows mirror_half $halfX $nmosRow $order $vssRail
 m3 [dict get $column md] [expr {$nmosRow + $pitch + 0.8}] [expr {$nmosRow + $pitch * 4 + 1.2}]
 m3 [dict get $column mc] [expr {$nmosRow + $pitch * 2 + 0.8}] [expr {$nmosRow + $pitch * 3 + 1.2}]
 m1 $gateRail [expr {$nmosRow + $pitch - 2.39}] [expr {$nmosRow + $pitch * 4 + 2.39}]

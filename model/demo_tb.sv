@@ -25,17 +25,7 @@ module demo_tb;
     real total;
     int  remaining = 0;                      // samples left in the mean
 
-    imarc dut (
-        .vin      (vin),
-        .vcm      (vcm),
-        .iout     (iout),
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .zref1    (zref1),
-        .zref0    (zref0),
-        .cal_done (cal_done),
-        .trim     (trim)
-    );
+    imarc dut (.*);                          // every pin by its own name
 
     // CLOCK
     // Rising edges fall on the sine's zero crossings, the phase the chopper costs least at.

@@ -31,17 +31,7 @@ module model_tb;
     int    remaining = 0;
     real   mean;
 
-    imarc dut (
-        .vin      (vin),
-        .vcm      (vcm),
-        .iout     (iout),
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .zref1    (zref1),
-        .zref0    (zref0),
-        .cal_done (cal_done),
-        .trim     (trim)
-    );
+    imarc dut (.*);                          // every pin by its own name
 
     // CLOCK
     // Chop flips fall on the sine's zero crossings, and the pulses sit between flips.

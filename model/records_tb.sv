@@ -32,17 +32,7 @@ module records_tb;
     int  samples = 0;
     bit  reading = 1'b0;
 
-    imarc dut (
-        .vin      (vin),
-        .vcm      (vcm),
-        .iout     (iout),
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .zref1    (zref1),
-        .zref0    (zref0),
-        .cal_done (cal_done),
-        .trim     (trim)
-    );
+    imarc dut (.*);                          // every pin by its own name
 
     always #500 clk = !clk;
 
