@@ -3,7 +3,7 @@ CONFIG := signoff/imarc.toml
 RTL := rtl/imarc_cal.sv rtl/imarc_cal_cosim.sv
 VVP := build/rtl/imarc_cal.vvp
 
-.PHONY: all rtl function unit test crossings contribution plots layout extract model records clean
+.PHONY: all rtl function unit test crossings contribution chopped temperature plots layout extract model records clean
 
 all: function
 
@@ -14,7 +14,7 @@ $(VVP): $(RTL)
 	iverilog -g2012 -o $@ $(RTL)
 
 # whole circuit at typical, calibrated by its logic
-function: rtl
+function: rtl extract
 	signoff sim $(CONFIG) function --corner typical
 
 unit:
@@ -38,11 +38,19 @@ test: rtl unit extract
 # short benches at the crossings of the ranges, outside CI: fast and hot at the low supply,
 # slow and cold at the high supply, then slow transistors with low passives and fast ones with
 # high passives
-crossings: rtl
+crossings: rtl extract
 	signoff sim $(CONFIG) mismatch stability --samples 0 --corner fast_hot --at vdd=1.62
 	signoff sim $(CONFIG) mismatch stability --samples 0 --corner slow_cold --at vdd=1.98
 	signoff sim crossings/imarc_crossings.toml mismatch stability saturation --samples 0 \
 		--corner slow_low_passives,fast_high_passives
+
+# recorded runs outside CI at slow_cold: the chopped transient on three seeds against the two chop
+# states' operating points, and six seeds calibrated at -20 C and read at 85 C
+chopped: rtl extract
+	signoff sim records/imarc_records.toml chopped --corner slow_cold --samples 3 --out build/chopped
+
+temperature: rtl extract
+	signoff sim $(CONFIG) drift --corner slow_cold --samples 6 --out build/temperature
 
 # zero spread at slow_cold over 40 seeds, one part's mismatch at a time, outside CI
 contribution:
@@ -52,7 +60,7 @@ contribution:
 PARAMS := build/model/spec/model/typical/imarc.params
 MODEL := rtl/imarc_cal.sv model/imarc.sv
 
-model:
+model: rtl extract
 	signoff sim $(CONFIG) model --corner typical --out build/model
 	iverilog -g2012 -o build/model/demo.vvp $(MODEL) model/demo_tb.sv
 	vvp -n build/model/demo.vvp +imarc_params=$(PARAMS)

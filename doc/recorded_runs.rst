@@ -2,7 +2,8 @@ Recorded runs outside CI
 ========================
 
 Runs that are too long or too wide for CI are kept here with the command that made them. All
-figures are from the schematic with estimated wire loads, on the tree of the commit named.
+figures are from the schematic with estimated wire loads, on the tree of the commit named, unless
+they say that the core was extracted.
 
 Contribution to the zero spread
 -------------------------------
@@ -149,6 +150,58 @@ The logic integrates after the previous decision's saturation, while each step o
 starts from a settled operating point, so the remaining difference is likely a recovery transient.
 It is open in signoff/pending.
 
+Calibration at -20 C, reading at 85 C, over six seeds
+------------------------------------------------------
+
+``make temperature`` (``signoff sim signoff/imarc.toml drift --corner slow_cold --samples 6``) on
+the tree of commit ffedabc, with the extracted core (merged): each seed's trim is searched at
+slow_cold's -20 C and kept, and the DC transfer is read at 85 C. The codes and zeros are those of
+the same seeds in the mismatch bench of the CI run on commit 37c1086.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Code
+     - Zero at code 128
+     - Error at 85 C
+   * - none
+     - 125
+     - -0.03 uA
+     - 0.50 % FS
+   * - 1
+     - 186
+     - 1.47 uA
+     - 12.66 % FS
+   * - 2
+     - 114
+     - -0.33 uA
+     - 0.81 % FS
+   * - 3
+     - 185
+     - 1.49 uA
+     - 26.72 % FS
+   * - 4
+     - 255 (pinned)
+     - 4.31 uA
+     - 1.15 % FS
+   * - 5
+     - 122
+     - -0.08 uA
+     - 2.81 % FS
+   * - 6
+     - 90
+     - -0.99 uA
+     - 6.65 % FS
+
+Without mismatch the trim holds over the range (0.50 % FS, row trim_temperature), but with
+mismatch only two of six seeds stay within 2 % FS, and the three largest errors belong to the
+three largest trims (seed 4 aside): the mismatch's zero moves with temperature, and the DAC's
+current does not follow it. A large change of temperature therefore needs a new calibration through
+rst_n (datasheet, Calibration); a DAC with the 1/T law of the zero is later work, listed in
+signoff/pending. Seed 4 is pinned at code 255 already at -20 C, so its small error at 85 C says
+nothing about the trim.
+
 The drawn core
 --------------
 
@@ -170,9 +223,24 @@ read from the change of the core's mean output current from its value at zero in
      - 29.96 MHz
 
 On the schematic, the same bench gave 164.5 MHz at typical, so the drawn wiring and junctions
-take most of the core's speed. The supply bench at typical with the extracted core in the whole
-circuit gave 391.0 uA and code 127, against 391.1 uA and code 127 on the schematic, and took
-1056 s against 226 s of wall time on one thread, which is why the whole-circuit benches keep the schematic.
+take most of the core's speed. The supply bench at typical with Magic's finger-level extraction in
+the whole circuit gave 391.0 uA and code 127, against 391.1 uA and code 127 on the schematic, and
+took 1056 s against 226 s of wall time on one thread (signoff sim on the tree of commit 33fcd7d).
+
+The merged extraction
+---------------------
+
+``make extract`` merges the 857 fingers of Magic's extraction into 62 transistors, each with m and
+mult equal to its finger count (tools/merge_fingers.py), and the whole-circuit benches simulate
+that netlist. The squaring bench at typical gave the same currents on both netlists to the seven
+digits that ngspice prints (isum_0 6.0428549 uA, isum_80 7.120408 uA, f_1pct_mhz 42.4531), the
+finger-level one in the CI run on commit 37c1086 and the merged one by ``signoff sim`` on the
+working tree before that commit, whose merged netlist differed only in instance names and drain
+order, through a configuration that names it under ``extracted`` (build/core_merged.toml, not kept).
+The merged run took 5.4 minutes of wall time and the finger-level one 15.0, both on a loaded
+machine. The supply bench at typical with the merged core in the whole circuit gave 390.99 uA
+(signoff sim on the working tree before commit 37c1086, whose merged netlist then differed only in
+instance names and drain order), against 391.0 uA with the finger-level extraction.
 
 The model
 ---------

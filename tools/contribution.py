@@ -22,7 +22,7 @@ PARTS = {
     "loop cascodes": ("core", r"XL"),
     "precise array, positions": ("core", r"XP[AB][12]|XK[AB][12]"),
     "precise array, master unit": ("core", r"XPM$|XKM$"),
-    "position sinks": ("core", r"XS[ab]|XK[ab]"),
+    "position sinks": ("core", r"XS[ab]|XF[ab]"),
     "master sinks": ("core", r"XSM|XKM[PN]"),
     "master NMOS mirror": ("core", r"XM[DC]|XKM[DC]"),
     "master PMOS mirror": ("core", r"XP[DCS]|XK[DCS]"),

@@ -239,6 +239,21 @@ def mismatch(values):
     return {"error_pct": error, "within": float(error <= MISMATCH_LIMIT_PCT), **trim_figures(values)}
 
 
+def chopped_transient(values):
+    """The chopped transient's DC output against the two chop states' operating points, in % of its own FS."""
+    figures = {}
+    full = chopped(*need(values, "iout_100_high", "iout_100_low"))
+    if full <= 0:
+        raise FigureError(f"the output at full-scale DC is {full:g} A")
+    for level in (100, 30):
+        points = chopped(*need(values, f"iout_{level}_high", f"iout_{level}_low"))
+        early, late = need(values, f"iout_{level}_early", f"iout_{level}_late")
+        figures[f"difference_{level}_pct"] = abs(late - points) / full * 100
+        figures[f"settling_{level}_pct"] = abs(late - early) / full * 100
+    figures["difference_pct"] = max(figures["difference_100_pct"], figures["difference_30_pct"])
+    return figures
+
+
 def bandwidth(values):
     names = [f"iout_{frequency}" for frequency in BANDWIDTH_STEPS_MHZ]
     return {"f_1pct_mhz": frequency_for_error_mhz(dict(zip(BANDWIDTH_STEPS_MHZ, need(values, *names))))}
@@ -269,6 +284,7 @@ def loop(values, folder):
 
 
 BENCHES = {"function": function, "linearity": linearity, "mismatch": mismatch, "bandwidth": bandwidth,
+           "chopped": chopped_transient,
            "squaring": squaring, "startup": startup, "loop": loop}
 WITH_FILES = ("startup", "loop")
 
