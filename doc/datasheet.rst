@@ -177,7 +177,7 @@ Known limits
   of temperature after calibration needs a new calibration through rst_n. Without mismatch, a trim
   searched at -20 C and read at 85 C leaves 0.50 % FS at a 30 % FS input, but on six mismatch
   seeds it leaves 0.81 to 26.72 % FS, within 2 % FS on two only (drift bench, slow_cold, extracted
-  core, make temperature on commit ffedabc; doc/recorded_runs.rst).
+  core, make temperature on the tree of commit cff056c; doc/recorded_runs.rst).
 - zref other than 00 leaves a pedestal: the output follows sqrt(mean(I_x^2) + I_h^2).
 - The search leaves a residual of 0 to 1 LSB at the core output (design review R23), and the loop
   takes its root: at zero input the output can rest at up to about 0.5 uA (7 % FS) at zref 00, and

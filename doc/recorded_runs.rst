@@ -150,11 +150,50 @@ The logic integrates after the previous decision's saturation, while each step o
 starts from a settled operating point, so the remaining difference is likely a recovery transient.
 It is open in signoff/pending.
 
+The chopper in DC transients
+----------------------------
+
+``make chopped`` (``signoff sim records/imarc_records.toml chopped --corner slow_cold --samples
+3``) on the tree that became commit cff056c, with the extracted core (merged). After each seed's
+search, the bench takes one operating point in each chop state at 100 and 30 % FS DC, as the mismatch bench
+does, and then runs 300 us with the chopper running from the chop-high point, reading the mean
+output over 100 to 200 us and over 200 to 300 us. The table gives the distance between the
+transient's later mean and the two states' combined output, in % of the seed's own FS output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Code
+     - At 100 % FS
+     - At 30 % FS
+   * - 1
+     - 186
+     - 0.030 % FS
+     - 0.100 % FS
+   * - 2
+     - 114
+     - 0.016 % FS
+     - 0.012 % FS
+   * - 3
+     - 185
+     - 0.051 % FS
+     - 0.023 % FS
+
+All three seeds agree within 0.1 % FS (seed 1 at 30 % FS with 0.0997), and the two means of
+each transient differ by at most 1.1e-4 % FS, so the runs had settled. The same bench at typical
+without mismatch (``signoff sim records/imarc_records.toml chopped --corner typical --samples 0``
+on the same tree) gives the flip loss on its own, since there is no offset for the
+chopper to cancel: the chopped output reads 0.126 % FS below the operating points at 100 % FS DC
+(6.9935 against 7.0022 uA) and 0.038 % FS below at 30 % FS. A DC input is the worst case for the
+flips, which then all fall at full signal; a sine whose zero crossings carry the flips, as in the
+benches with a 1 MHz input, loses less.
+
 Calibration at -20 C, reading at 85 C, over six seeds
 ------------------------------------------------------
 
 ``make temperature`` (``signoff sim signoff/imarc.toml drift --corner slow_cold --samples 6``) on
-the tree of commit ffedabc, with the extracted core (merged): each seed's trim is searched at
+the tree that became commit cff056c, with the extracted core (merged): each seed's trim is searched at
 slow_cold's -20 C and kept, and the DC transfer is read at 85 C. The codes and zeros are those of
 the same seeds in the mismatch bench of the CI run on commit 37c1086.
 

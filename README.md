@@ -73,10 +73,10 @@ Planted faults, each applied to a copy by the sign-off command:
 
 | Fault | Must fail | Result |
 |---|---|---|
-| One row of the precise array wired to B1 instead of A1, drawn and entered alike | dc_transfer | 14.3 % FS at typical on a patched copy (signoff sim); not yet through a CI run |
-| B1's body entered on vss in the core's schematic only | LVS of the core | not yet through a CI run |
+| One row of the precise array wired to B1 instead of A1, drawn and entered alike | dc_transfer | caught: 14.19 to 16.24 % FS at the three corners (`signoff run signoff/imarc.toml --only faults` on a fresh clone of commit cff056c) |
+| B1's body entered on vss in the core's schematic only | LVS of the core | caught (signoff/core.toml in the CI run on commit 37c1086) |
 | The SAR decision inverted | logic_bench | caught |
-| The sinks' deep n-well drawn short, one cascode well on the substrate | LVS of the core | caught |
+| The sinks' deep n-well drawn short, one cascode well on the substrate | LVS of the core | caught (signoff/core.toml in the CI run on commit 37c1086) |
 | R_c drawn at half length, so the pulses of crest factor 3.16 clip | crest_factor | caught: the CI run of commit 4a696c7 ended with exit 0, which needs every fault caught; 2.28 to 15.99 % FS on a patched copy (signoff sim on commit 7f154a3) |
 
 ## Ports
