@@ -71,7 +71,7 @@ def schematic_names(lines):
 
 
 def merge(lines, names):
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     for line in lines:
         words = line.split()
         if not words or not is_fet(words):
@@ -91,7 +91,6 @@ def merge(lines, names):
         key = (model, params["w"], params["l"], d, g, s, b)
         if key not in groups:
             groups[key] = {"n": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
-            order.append(key)
             out.append(("fet", key))
         group = groups[key]
         group["n"] += 1
