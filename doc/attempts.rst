@@ -3,7 +3,7 @@ Attempts at unmet rows
 
 Each row of the specification that is still missed keeps its attempts here: what was changed, the
 figure it gave, and the run that gave it. All figures are from the schematic with estimated wire
-loads.
+loads, unless they say that the core was extracted.
 
 Mismatch (at least 38 of 40 seeds within 2 % FS at slow_cold)
 --------------------------------------------------------------
@@ -26,6 +26,14 @@ Mismatch (at least 38 of 40 seeds within 2 % FS at slow_cold)
    so an error grows with the trim current, which the next attempt must find. An earlier run on
    commit 1d9279f gave 39 of 40, with the master cascodes on the input common mode; that variant
    lost 3.9 % of gain at typical and was dropped.
+
+The same circuit with the extracted core (its fingers merged) in the mismatch runs of ``bash
+.ci/run`` on a fresh clone of commit 37c1086 (a run stopped for time after them): 34 of 40 seeds
+within 2 % FS (share 0.85), one code pinned at 255 (seed 4, zero 4.31 uA), and the zero's spread 1.6
+uA sigma, over the 1.4 uA bound of the own row zero_spread. This is no new attempt: the merged
+netlist lists the transistors in another order, so each seed draws other values (the zeros of the
+same seeds on the schematic, in a signoff run of commit 4a696c7, and on the extraction correlate at
+0.04), and the two runs are two samples of one circuit.
 
 Trim against temperature (own row, at most 2 % FS)
 --------------------------------------------------
