@@ -68,9 +68,11 @@ model: rtl extract
 records: model
 	python3 tools/records.py $(PARAMS) build/records
 
-# datasheet curves from the logs of the last full run, and the core's layout
+# datasheet curves from the logs of the last full run, and the core's layout; RUN names that run,
+# for example make plots RUN="CI run on commit 2651111, core extracted"
 plots: layout
-	python3 tools/plots.py build/signoff/imarc/spec doc/plots
+	@test -n "$(RUN)" || { echo 'give RUN="..." to name the run on the plots' >&2; exit 1; }
+	python3 tools/plots.py build/signoff/imarc/spec doc/plots "$(RUN)"
 	$(PYTHON_EXE) tools/layout_png.py build/layout/core/core.gds doc/plots/core_layout.png
 
 # drawn core: each cell's GDS and Magic DRC, then the core's, in build/layout; LVS and the kit's

@@ -118,7 +118,8 @@ that failed is listed in signoff/pending. The kit is read from $PDK_ROOT/sky130A
 - `make crossings` runs the short benches at the crossings of the ranges, outside CI.
 - `make contribution` ranks the parts of the circuit by their share of the zero spread at slow_cold
   over 40 mismatch seeds, outside CI.
-- `make plots` draws the datasheet's curves from the logs of the last full run (it needs matplotlib).
+- `make plots RUN="..."` draws the datasheet's curves from the logs of the last full run, with RUN,
+  the name of that run, on each plot (it needs matplotlib).
 
 ## The model
 
