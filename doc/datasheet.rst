@@ -78,8 +78,9 @@ Operating conditions
 Characteristics
 ---------------
 
-Figures of the chopped circuit on the schematic, from ``bash .ci/run`` on a fresh clone of commit
-e2fe2cb (the run named in the README), unless the row names another run.
+Figures of the chopped circuit with the core extracted (its fingers merged) and the other blocks
+as schematics, from ``bash .ci/run`` on a fresh clone of commit 2651111 (the run named in the
+README), unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -92,29 +93,29 @@ e2fe2cb (the run named in the README), unless the row names another run.
      - 6.98 uA (1.27 % below 7.071 uA)
    * - Half scale against full scale
      - 1 MHz sines
-     - 0.32 % FS worst (slow_cold)
+     - 0.29 % FS worst (typical)
    * - Linearity, 20 to 100 % FS
      - against the line through 20 and 80 %
-     - 0.50 % FS worst (slow_cold)
+     - 0.48 % FS worst (slow_cold)
    * - Frequency for 1 % error
      - 50 % FS sine
-     - 8.58 MHz at typical, 5.32 MHz at fast_hot, 2.51 MHz at slow_cold (below the
+     - 9.34 MHz at typical, 5.37 MHz at fast_hot, 2.43 MHz at slow_cold (below the
        specification's 10 MHz)
    * - Calibration time
      - 1 MHz clock, rst_n released 20 us after power-up
      - 128.3 cycles from reset release
    * - Mismatch, 30 % FS DC within 2 % FS
      - 40 seeds, slow_cold
-     - 36 of 40 (the specification asks for 38), no code at 0 or 255
+     - 34 of 40 (the specification asks for 38), one code at 255
    * - Zero at the core output before trim
      - 40 seeds, slow_cold
-     - 1.39 uA sigma against the DAC's +-3.5 uA
+     - 1.61 uA sigma against the DAC's +-3.5 uA
    * - Supply current
      - full-scale sine, typical
      - 391 uA
    * - Crest factor 3.16 against a sine of equal RMS
      - 50 % FS, 10 % duty pulses at 1 us (model)
-     - 1.19 % FS worst (fast_hot), 0.80 % FS at typical (``signoff sim`` on commit 7f154a3)
+     - 1.28 % FS worst (fast_hot), 0.87 % FS at typical
    * - Linearity at crest factors 1 to 5
      - 10 to 100 % FS, line through 20 and 80 % (model)
      - 0.20 to 0.74 % FS, the largest at crest factor 5 (doc/recorded_runs.rst)
@@ -131,7 +132,7 @@ Curves
    Change of the output at 50 % FS against frequency, from its 1 MHz value.
 
 Both plots are written by ``tools/plots.py`` (``make plots``) from the logs of the CI run on commit
-e2fe2cb (schematic).
+2651111 (core extracted), which each plot names.
 
 .. figure:: plots/core_layout.png
 
@@ -139,7 +140,7 @@ e2fe2cb (schematic).
    precise PMOS array is at the top, with its diode in the middle row, the NMOS sinks with their
    six cascode wells below it, the loop below them, and the master mirror on the right. The core
    alone holds 1 % of reading at 50 % FS up to 29.96 MHz at fast_hot, 42.45 MHz at typical and
-   beyond 80 MHz at slow_cold (extracted, the CI run on commit e2fe2cb).
+   beyond 80 MHz at slow_cold (extracted, the CI run on commit 2651111).
 
 Model
 -----

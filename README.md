@@ -33,51 +33,50 @@ RMS-to-DC Conversion Based on a Multifunctional V-to-I Convertor" (IEEE JSSC, 19
 The core is drawn (`make layout`), and its own row runs on its extracted netlist in
 signoff/core.toml. The whole-circuit rows simulate the extracted core too, with each transistor's
 fingers merged into one instance (`make extract`); the other blocks are schematics with estimated
-wire loads. The figures below are from the last run before that change, on the core's schematic:
-every figure comes from one run, `bash .ci/run` on a fresh clone of commit
-e2fe2cb with an empty HOME (4953 s of wall time on 8 cores), and is the worst value over the
+wire loads. Every figure below comes from one run, `bash .ci/run` on a fresh clone of commit
+2651111 with an empty HOME (6086 s of wall time on 8 cores), and is the worst value over the
 corners, at the corner named. Figures marked model come from the real-number model with the
-transistors' parameters at that corner; the others are transistor-level. Open items, with their
-best figures, are in signoff/pending.
+transistors' parameters at that corner; the others are transistor-level, with the core extracted.
+Open items, with their best figures, are in signoff/pending.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
 | Output at FS sine against 7.071 uA, calibrated by the logic | at most 5 % | 1.27 % | typical | met |
-| Output at 50 % FS against half the output at FS | at most 2 % FS | 0.32 % FS | slow_cold | met |
-| Linearity, 20 to 100 % FS at 1 MHz, against the 20/80 % line | at most 2 % FS (stretch 1) | 0.50 % FS | slow_cold | met, stretch met |
-| Crest factor 3.16 against a sine, 50 % FS (model) | at most 2 % FS | 1.24 % FS (1.19 after the model bench's zgen fit was limited to half scale, signoff sim on commit 7f154a3) | fast_hot | met |
-| Frequency for 1 % error at 50 % FS | at least 10 MHz | 2.51 MHz (5.32 at fast_hot, 8.58 at typical) | slow_cold | open |
-| Mismatch, 30 % FS DC within 2 % FS, trim searched per seed | at least 38 of 40 | 36 of 40 | slow_cold | open |
+| Output at 50 % FS against half the output at FS | at most 2 % FS | 0.29 % FS | typical | met |
+| Linearity, 20 to 100 % FS at 1 MHz, against the 20/80 % line | at most 2 % FS (stretch 1) | 0.48 % FS | slow_cold | met, stretch met |
+| Crest factor 3.16 against a sine, 50 % FS (model) | at most 2 % FS | 1.28 % FS | fast_hot | met |
+| Frequency for 1 % error at 50 % FS | at least 10 MHz | 2.43 MHz (5.37 at fast_hot, 9.34 at typical) | slow_cold | open |
+| Mismatch, 30 % FS DC within 2 % FS, trim searched per seed | at least 38 of 40 | 34 of 40 | slow_cold | open |
 | Calibration, cycles of a 1 MHz clock | at most 136 | 128.3 | slow_cold | met |
-| Model against transistors, DC transfer (model and transistors) | at most 1 % FS | 2.59 % FS (0.50 at typical, 0.24 at fast_hot; 2.61 at slow_cold on commit 7f154a3) | slow_cold | open |
+| Model against transistors, DC transfer (model and transistors) | at most 1 % FS | 3.62 % FS (0.47 at typical, 0.20 at fast_hot) | slow_cold | open |
 | Averaging loop phase margin, 10 to 100 % FS | at least 55 deg | 88.2 deg | fast_hot | met |
 | OTA in its own capacitive loop | at least 60 deg | 81.0 deg | fast_hot | met |
-| Worst local loop of the V-to-I and the core | at least 55 deg | 58.7 deg | fast_hot | met |
-| Start-up, settling after a step from zero to 10 % FS | at most 1000 us | 738.5 us | slow_cold | met |
-| Supply current at FS | at most 400 uA | 391.1 uA | typical | met |
+| Worst local loop of the V-to-I and the core | at least 55 deg | 57.1 deg | fast_hot | met |
+| Start-up, settling after a step from zero to 10 % FS | at most 1000 us | 767.5 us | slow_cold | met |
+| Supply current at FS | at most 400 uA | 391.0 uA | typical | met |
 | Logic bench around the model | 0 failures | 0 | | met |
 | Reset test of the logic, unknown outputs | 0 | 0 | | met |
 | Routed logic, worst setup and hold slack (slow and fast corners, 5 % derate) | 0 ns or more | 598.56 ns setup, 0.20 ns hold | | met |
 | Routed logic, violations left by the router | 0 | 0 | | met |
 | Core alone, frequency for 1 % error at 50 % FS (extracted) | at least 10 MHz | 29.96 MHz (42.45 at typical, above 80 at slow_cold) | fast_hot | met |
 | Core layout: Magic's full rules, the kit's KLayout deck, LVS against spice/core.spice | clean | clean | | met |
-| DC transfer, 30 % against 100 % FS DC, no mismatch (own row) | at most 2 % FS | 0.48 % FS | fast_hot | met |
-| Same, input common mode 0.85 and 0.95 V, and a 50 mV drift after calibration (own rows) | at most 2 % FS | 0.49 % FS | fast_hot | met |
-| Trim searched at -20 C and read at 85 C, no mismatch (own row) | at most 2 % FS | 0.53 % FS | slow_cold | met |
+| DC transfer, 30 % against 100 % FS DC, no mismatch (own row) | at most 2 % FS | 0.46 % FS | fast_hot | met |
+| Same, input common mode 0.85 and 0.95 V, and a 50 mV drift after calibration (own rows) | at most 2 % FS | 0.48 % FS | slow_cold | met |
+| Trim searched at -20 C and read at 85 C, no mismatch (own row) | at most 2 % FS | 0.50 % FS | slow_cold | met |
 | Trim code without mismatch at the corners, and at -20 and 85 C (own rows) | 120 to 136 | 125 to 130 | | met |
-| Zero spread over the 40 seeds (own row) | at most 1.4 uA sigma | 1.394 uA | slow_cold | met |
-| Logic's code against the deck's search (own rows) | 0 | 1 LSB at slow_cold and typical, and on 4 of 6 seeds | slow_cold | open |
-| Least saturation margin, 0.85 and 0.95 V common mode, +-112 mV (own row) | at least 0 mV | 21.0 mV | fast_hot | met |
+| Zero spread over the 40 seeds (own row) | at most 1.4 uA sigma | 1.61 uA | slow_cold | open |
+| Logic's code against the deck's search (own rows) | 0 | 1 LSB at slow_cold and typical, and on 3 of 6 seeds | slow_cold | open |
+| Least saturation margin, 0.85 and 0.95 V common mode, +-112 mV (own row) | at least 0 mV | 20.7 mV | fast_hot | met |
 
-Planted faults, each applied to a copy by the sign-off command:
+Planted faults, each applied to a copy by the sign-off command, in the same CI run:
 
 | Fault | Must fail | Result |
 |---|---|---|
-| One row of the precise array wired to B1 instead of A1, drawn and entered alike | dc_transfer | caught: 14.19 to 16.24 % FS at the three corners (`signoff run signoff/imarc.toml --only faults` on a fresh clone of commit cff056c) |
-| B1's body entered on vss in the core's schematic only | LVS of the core | caught (signoff/core.toml in the CI run on commit 37c1086) |
-| The SAR decision inverted | logic_bench | caught |
-| The sinks' deep n-well drawn short, one cascode well on the substrate | LVS of the core | caught (signoff/core.toml in the CI run on commit 37c1086) |
-| R_c drawn at half length, so the pulses of crest factor 3.16 clip | crest_factor | caught: the CI run of commit 4a696c7 ended with exit 0, which needs every fault caught; 2.28 to 15.99 % FS on a patched copy (signoff sim on commit 7f154a3) |
+| One row of the precise array wired to B1 instead of A1, drawn and entered alike | dc_transfer | caught: 14.19 to 16.24 % FS at the three corners |
+| B1's body entered on vss in the core's schematic only | LVS of the core | caught |
+| The SAR decision inverted | logic_bench | caught: 87 failures |
+| The sinks' deep n-well drawn short, one cascode well on the substrate | LVS of the core | caught |
+| R_c drawn at half length, so the pulses of crest factor 3.16 clip | crest_factor | caught: 2.42 to 16.05 % FS at the three corners |
 
 ## Ports
 
