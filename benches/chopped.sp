@@ -9,32 +9,9 @@ vminus inn_source 0 {0.9 - vdiff / 2}
 rplus inp_source inp 100
 rminus inn_source inn 100
 
-.control
-* OPERATING POINTS
-* One in each chop state at 100 and 30 % FS, as the mismatch bench takes them.
-alterparam chop_level = 1
-alterparam vdiff = 0.141421
-reset
-op
-let iout_100_high = i(vmeter)
-print iout_100_high
-alterparam vdiff = 0.042426
-reset
-op
-let iout_30_high = i(vmeter)
-print iout_30_high
-alterparam chop_level = 0
-alterparam vdiff = 0.141421
-reset
-op
-let iout_100_low = i(vmeter)
-print iout_100_low
-alterparam vdiff = 0.042426
-reset
-op
-let iout_30_low = i(vmeter)
-print iout_30_low
+.include two_states.control
 
+.control
 * CHOPPED TRANSIENTS
 * Each starts from the operating point with chop high, and the chopper then runs at 1 MHz as in
 * operation. The output is read over two stretches of 50 chop periods each, so that the second

@@ -11,31 +11,8 @@ rplus inp_source inp 100
 rminus inn_source inn 100
 
 .control
-* CHOP HELD HIGH
+* The common mode's drift applies from here on, after the search.
 alterparam applied = 1
-alterparam chop_level = 1
-alterparam vdiff = 0.141421
-reset
-op
-let iout_100_high = i(vmeter)
-print iout_100_high
-alterparam vdiff = 0.042426
-reset
-op
-let iout_30_high = i(vmeter)
-print iout_30_high
-
-* CHOP HELD LOW
-alterparam chop_level = 0
-alterparam vdiff = 0.141421
-reset
-op
-let iout_100_low = i(vmeter)
-print iout_100_low
-alterparam vdiff = 0.042426
-reset
-op
-let iout_30_low = i(vmeter)
-print iout_30_low
 .endc
+.include two_states.control
 .end

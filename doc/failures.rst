@@ -180,3 +180,11 @@ A schematic-only fault no longer reached the simulated core
    the whole-circuit fault is one drawn and entered alike (an array row wired to B1 instead of A1,
    rebuilt by ``make extract``), caught by dc_transfer: 14.3 % FS at typical on a patched copy
    (signoff sim, mismatch bench, no mismatch).
+
+The merged netlist put some drains and sources the other way round
+   The first merged netlist wrote each transistor's two diffusion nets in alphabetical order.
+   ngspice does not mind, but the saturation bench reads V_DS in the netlist's order, and at
+   typical it reported -460.8 mV on the loop cascode XLA1, whose drain pa1 sorts after its source
+   da1 (signoff sim on the working tree before commit 37c1086). Each merged transistor now takes the
+   drain of its schematic twin, and the least margin at typical became 58.1 mV (on the master
+   mirror's XMC); a unit test holds the order.
