@@ -21,9 +21,11 @@ rzref1 zref1 vss 1k
 rzref0 zref0 vss 1k
 
 * INPUT
-* Full scale until 268 us, then half scale, around a 0.9 V common mode through 100 ohm a side
-bplus inp_source 0 v = 0.9 + 0.5 * fs * (time < 268e-6 ? 1 : 0.5) * sin(6.283185307 * fin * time)
-bminus inn_source 0 v = 0.9 - 0.5 * fs * (time < 268e-6 ? 1 : 0.5) * sin(6.283185307 * fin * time)
+* Full scale, then half scale from a zero crossing at 200.125 us, around a 0.9 V common mode through
+* 100 ohm a side. The sine lags by 45 degrees so that the chop flips at 0.5 us + k us fall where sin^2
+* equals its mean, because the squared current lost at a flip grows with the input there.
+bplus inp_source 0 v = 0.9 + 0.5 * fs * (time < 200.125e-6 ? 1 : 0.5) * sin(6.283185307 * fin * time - 0.785398163)
+bminus inn_source 0 v = 0.9 - 0.5 * fs * (time < 200.125e-6 ? 1 : 0.5) * sin(6.283185307 * fin * time - 0.785398163)
 rplus inp_source inp 100
 rminus inn_source inn 100
 
@@ -45,19 +47,19 @@ vmeter iout iout_load 0
 rload iout_load vss 50k
 
 .control
-save i(vmeter) v(cal_done) v(rst_n) v(trim7) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 10n 368u 0 10n
-meas tran reset_release when v(rst_n) = 0.9 rise=1
+save i(vmeter) v(cal_done)
+* Steps up to 20 ns, core extracted: at slow_cold FS read 6.3179 uA and the half-scale error 0.300% FS,
+* and 6.3182 uA and 0.291% FS at 10 ns (code 124 at both). At typical they read 6.9708 uA and 0.279%
+* FS, and 6.9708 uA and 0.289% FS at 10 ns (code 128). A 40 ns cap read 6.3104 uA and 0.329% FS at
+* slow_cold and saved no time.
+tran 20n 260u 0 20n
 meas tran done_at when v(cal_done) = 0.9 rise=1
-meas tran iout_full avg i(vmeter) from=228u to=268u
-meas tran iout_half avg i(vmeter) from=328u to=368u
-meas tran trim7_end find v(trim7) at=367u
-meas tran trim6_end find v(trim6) at=367u
-meas tran trim5_end find v(trim5) at=367u
-meas tran trim4_end find v(trim4) at=367u
-meas tran trim3_end find v(trim3) at=367u
-meas tran trim2_end find v(trim2) at=367u
-meas tran trim1_end find v(trim1) at=367u
-meas tran trim0_end find v(trim0) at=367u
+
+* READINGS
+* FS is read from 31 us after cal_done and half scale from 40 us after the step. At slow_cold, the
+* slowest loop, successive 8 us windows of a 368 us run (40 ns cap, core extracted) agreed within
+* 0.001% FS from 24 us after cal_done, and within 0.005% FS from 36 us after the step.
+meas tran iout_full avg i(vmeter) from=180u to=200u
+meas tran iout_half avg i(vmeter) from=240u to=260u
 .endc
 .end

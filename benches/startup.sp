@@ -12,31 +12,44 @@ rplus inp_source inp 100
 rminus inn_source inn 100
 
 .control
-* The chop clock runs throughout, and each flip costs the solver nearly 50 time steps, so the
-* record ends 1050 us after the step, just long enough to show a settling time of 1000 us.
-save i(vmeter)
+* RECORDS
+* The chop clock runs throughout, and each flip costs the solver nearly 50 time steps, so a record
+* pauses 350 us after the step. Where the output moved by less than 3.5 nA (a twentieth of the
+* 1% FS band) over its last 200 us and lies above 100 nA, the record ends there. Otherwise it runs
+* on to 1100 us, just long enough to show a settling time of 1000 us. The floor matters: one LSB
+* above the searched code at typical, the loop sat on zgen's clamp at 0.02 nA until about 400 us,
+* then climbed to 530 nA and settled at 704.5 us, while one LSB below, a full record moved by
+* 0.6 pA from 400 us to 1100 us.
 setplot const
 let searched = code
-setplot const
-let trial = searched - 1
-alterparam code = $&trial
-alterparam previous = $&trial
-reset
-tran 100n 1100u 0 200n
-wrdata startup_below.txt i(vmeter)
-setplot const
-let trial = searched + 0
-alterparam code = $&trial
-alterparam previous = $&trial
-reset
-tran 100n 1100u 0 200n
-wrdata startup_searched.txt i(vmeter)
-setplot const
-let trial = searched + 1
-alterparam code = $&trial
-alterparam previous = $&trial
-reset
-tran 100n 1100u 0 200n
-wrdata startup_above.txt i(vmeter)
+let offset = -1
+while offset le 1
+  setplot const
+  let trial = searched + offset
+  alterparam code = $&trial
+  alterparam previous = $&trial
+  reset
+  save i(vmeter)
+  stop when time > 400u
+  tran 100n 1100u 0 200n
+  meas tran late_low min i(vmeter) from=200u to=400u
+  meas tran late_high max i(vmeter) from=200u to=400u
+  if late_high - late_low gt 3.5e-9 or late_low lt 1e-7
+    delete all
+    save i(vmeter)
+    resume
+  end
+  if offset lt 0
+    wrdata startup_below.txt i(vmeter)
+  end
+  if offset eq 0
+    wrdata startup_searched.txt i(vmeter)
+  end
+  if offset gt 0
+    wrdata startup_above.txt i(vmeter)
+  end
+  setplot const
+  let offset = offset + 1
+end
 .endc
 .end

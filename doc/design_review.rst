@@ -163,14 +163,14 @@ still fails.
      - NMOS sinks under PMOS sources at I_b = 20 uA break the supply limit.
      - serious
      - Shunts at 12 uA, one master cell mirrored into C and the reference.
-     - Supply row (391 uA at a full-scale sine, schematic, in the lead's transient at typical; the
-       CI figure is in the README).
+     - Supply row (391 uA at a full-scale sine on the schematic at typical; the CI figure is in
+       the README).
    * - R20
      - The two chains drift apart through output conductance between the corners.
      - serious
      - Every diode and copy of both chains is cascoded, and the master mirror runs at an overdrive
        that keeps the master cascodes saturated at fast_hot.
-     - Own rows trim_centre and trim_centre_temperature: the code without mismatch within
+     - Own rows trim_centre, trim_centre_cold and trim_centre_hot: the code without mismatch within
        128 +- 8 at the three corners and at -20 and 85 C.
    * - R21
      - The master cell's ratio to the positions reaches the zero with a lever of 4 I_o (80 uA),

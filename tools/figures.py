@@ -93,8 +93,42 @@ def trim_figures(values):
     return {"trim_code": code, "zero_ua": zero, "residual_ua": residual, "pinned": float(code in (0, TRIM_CODES - 1))}
 
 
+# One LSB moves the 30% FS reading by 1.07% FS at slow_cold, so this is a tenth of an LSB there. With
+# windows about as long as the loop's time constant, what is left to settle is about their change.
+WINDOW_TOLERANCE_PCT = 0.1
+
+
+def settled_error_pct(values, tag=""):
+    """Error at 30% FS DC from the later windows of the chopped transients, and the larger change from
+    the earlier window at either level, both in % of the own FS."""
+    early_100, late_100, early_30, late_30 = need(values, f"iout_100_early{tag}", f"iout_100_late{tag}",
+                                                  f"iout_30_early{tag}", f"iout_30_late{tag}")
+    error = mismatch_error_pct(late_30, late_100)
+    change = max(abs(late_100 - early_100), abs(late_30 - early_30)) / late_100 * 100
+    if change > WINDOW_TOLERANCE_PCT:
+        raise FigureError(f"the chopped transients{tag} have not settled: their two windows differ by {change:.3g}% FS, "
+                          f"more than {WINDOW_TOLERANCE_PCT}% FS")
+    return error, change
+
+
+def combined_error_pct(values, tag=""):
+    """Error at 30% FS DC from the two chop states' operating points, for the record."""
+    at_100 = chopped(*need(values, f"iout_100_high{tag}", f"iout_100_low{tag}"))
+    at_30 = chopped(*need(values, f"iout_30_high{tag}", f"iout_30_low{tag}"))
+    return mismatch_error_pct(at_30, at_100)
+
+
+def ripple_pct(values, tag=""):
+    """Peak-to-peak chop-rate ripple of the 30% FS output over the later window, in % of its reading."""
+    ripple, reading = need(values, f"ripple_30{tag}", f"iout_30_late{tag}")
+    if ripple < 0 or reading <= 0:
+        raise FigureError(f"a ripple of {ripple:g} A on a reading of {reading:g} A at 30% FS")
+    return ripple / reading * 100
+
+
 # BANDWIDTH
-BANDWIDTH_STEPS_MHZ = (1, 10, 20, 30, 40, 50, 60, 70, 80)
+BANDWIDTH_STEPS_MHZ = (1, 4, 8, 12, 20, 30, 40, 50)
+REFERENCE_AGREEMENT_PCT = 0.1
 
 
 def frequency_for_error_mhz(readings, limit_pct=1.0, steps=BANDWIDTH_STEPS_MHZ):
@@ -115,6 +149,27 @@ def frequency_for_error_mhz(readings, limit_pct=1.0, steps=BANDWIDTH_STEPS_MHZ):
             return previous_frequency + share * (frequency - previous_frequency)
         previous_frequency, previous_error = frequency, error
     return steps[-1]
+
+
+def settled_reference(below, above, limit_pct=REFERENCE_AGREEMENT_PCT):
+    """The 1 MHz reference from two successive windows reached from below and two reached from above.
+
+    Each pair must agree within limit_pct, and so must the two approaches; otherwise the loop had not
+    settled and the reference is refused.
+    """
+    for windows in (below, above):
+        if min(windows) <= 0:
+            raise FigureError(f"the reference windows read {windows[0]:g} and {windows[1]:g} A")
+    figures = {"reference_below_ua": below[1] * 1e6, "reference_above_ua": above[1] * 1e6,
+               "below_change_pct": (below[1] / below[0] - 1) * 100,
+               "above_change_pct": (above[1] / above[0] - 1) * 100,
+               "reference_difference_pct": (above[1] / below[1] - 1) * 100}
+    for name in ("below_change_pct", "above_change_pct", "reference_difference_pct"):
+        if abs(figures[name]) > limit_pct:
+            raise FigureError(f"the 1 MHz reference has not settled: {name} is {figures[name]:+.4f}, more than "
+                              f"{limit_pct} % (from below {below[0]:g}, {below[1]:g} A, from above {above[0]:g}, "
+                              f"{above[1]:g} A)")
+    return figures
 
 
 # START-UP
@@ -233,10 +288,23 @@ def linearity(values):
 
 
 def mismatch(values):
-    at_100 = chopped(*need(values, "iout_100_high", "iout_100_low"))
-    at_30 = chopped(*need(values, "iout_30_high", "iout_30_low"))
-    error = mismatch_error_pct(at_30, at_100)
-    return {"error_pct": error, "within": float(error <= MISMATCH_LIMIT_PCT), **trim_figures(values)}
+    error, change = settled_error_pct(values)
+    return {"error_pct": error, "within": float(error <= MISMATCH_LIMIT_PCT), "window_change_pct": change,
+            "combined_error_pct": combined_error_pct(values), "ripple_pct": ripple_pct(values), **trim_figures(values)}
+
+
+def common_mode_drift(values):
+    """The worse DC transfer error of a drift down and a drift up after one search."""
+    found = {}
+    for tag in ("down", "up"):
+        found[f"error_{tag}_pct"], found[f"window_change_{tag}_pct"] = settled_error_pct(values, f"_{tag}")
+        found[f"combined_error_{tag}_pct"] = combined_error_pct(values, f"_{tag}")
+    found["error_pct"] = max(found["error_down_pct"], found["error_up_pct"])
+    return found | trim_figures(values)
+
+
+def search(values):
+    return trim_figures(values)
 
 
 def chopped_transient(values):
@@ -255,8 +323,14 @@ def chopped_transient(values):
 
 
 def bandwidth(values):
-    names = [f"iout_{frequency}" for frequency in BANDWIDTH_STEPS_MHZ]
-    return {"f_1pct_mhz": frequency_for_error_mhz(dict(zip(BANDWIDTH_STEPS_MHZ, need(values, *names))))}
+    """The 1% frequency against the reference read last before the steps, which come right after it."""
+    below = need(values, "reference_below_1", "reference_below_2")
+    above = need(values, "reference_above_1", "reference_above_2")
+    figures = settled_reference(below, above)
+    steps = need(values, *(f"iout_{frequency}" for frequency in BANDWIDTH_STEPS_MHZ[1:]))
+    readings = {BANDWIDTH_STEPS_MHZ[0]: above[1]} | dict(zip(BANDWIDTH_STEPS_MHZ[1:], steps))
+    reached = any(abs(reading / above[1] - 1) >= 0.01 for reading in steps)
+    return {"f_1pct_mhz": frequency_for_error_mhz(readings), "lower_bound": float(not reached), **figures}
 
 
 # CORE ALONE
@@ -284,7 +358,7 @@ def loop(values, folder):
 
 
 BENCHES = {"function": function, "linearity": linearity, "mismatch": mismatch, "bandwidth": bandwidth,
-           "chopped": chopped_transient,
+           "chopped": chopped_transient, "common_mode_drift": common_mode_drift, "search": search,
            "squaring": squaring, "startup": startup, "loop": loop}
 WITH_FILES = ("startup", "loop")
 

@@ -40,7 +40,9 @@ def transfer(folder, out, run):
 def frequency(folder, out, run):
     figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
     for corner in CORNERS:
-        currents = need(values(folder, "bandwidth", corner), *(f"iout_{step}" for step in BANDWIDTH_STEPS_MHZ))
+        # the 1 MHz point is the reference's last window, read from above just before the steps
+        log = values(folder, "bandwidth", corner)
+        currents = need(log, "reference_above_2", *(f"iout_{step}" for step in BANDWIDTH_STEPS_MHZ[1:]))
         axes.plot(BANDWIDTH_STEPS_MHZ, [100 * (current / currents[0] - 1) for current in currents], marker="o", label=corner)
     axes.axhspan(-1, 1, color="grey", alpha=0.15, label="1 % of reading")
     axes.set(xlabel="frequency, MHz", ylabel="change from 1 MHz, %", title=f"50 % FS sine against frequency\n{run}")
