@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
 plan. Each finding below was worked through as a concrete case at the worst corner. A second review
 of the plan added the cases D1 to D3, and the reviews of the chopped circuit added R11 to R20. R21
 and R22 were found while the chopped circuit was built, by the contribution run and the bandwidth
-bench. The table keeps what was found, what was changed, and which
+bench, and the review of the chopped build with its core drawn added R24, R30 and R31 on the
+benches themselves. The table keeps what was found, what was changed, and which
 bench or run now covers it. Rows in signoff/pending say where a covering run is not built yet or
 still fails.
 
@@ -209,3 +210,38 @@ still fails.
      - Not fixed. An offset applied during the search only (a half-LSB current switched by cal),
        or a final half-LSB step after the last decision, would centre the residual.
      - residual_ua of the mismatch bench over the 40 seeds.
+   * - R24
+     - The bandwidth bench read its 1 MHz reference at 36 to 44 us, before the averaging loop had
+       settled at slow_cold (2.69 uA over 32 to 40 us, 3.13 uA over 56 to 64 us), so every step
+       read about 6 % high and the bench gave 2.43 MHz. The reference's chop flips fell on zero
+       crossings and every step's on peaks, so the flip loss counted as bandwidth too.
+     - serious
+     - Every 1 MHz bench lags its sine by 45 degrees, so the flips fall where sin^2 is its mean.
+       The bandwidth bench keeps that phase at every whole-MHz step, reads its reference in two
+       successive 2 us windows reached from below and two reached from above, and refuses a
+       reference whose windows or approaches differ by more than 0.1 %. Each step lasts 18 us.
+     - Bandwidth row at the three corners (tools/figures.py checks the windows), and the windows
+       recorded at slow_cold in doc/recorded_runs.rst.
+   * - R30
+     - CI took 4,900 to 5,900 s on 8 cores, close to the 7,200 s at which a run is cut off.
+     - moderate
+     - Each bench saves only what it measures and takes the largest time step that a run at half
+       the step confirms. The search's trials run with a 100 ns cap, the function bench ends at
+       260 us, start-up records end at 400 us where the output has settled off the clamp, one
+       search serves both common-mode drifts, and the codes at -20 and 85 C come from a
+       search-only bench where the corner does not give them already. Starting states written as
+       initial conditions wait for R29.
+     - The CI run's wall time, and the bench times in the README.
+   * - R31
+     - Two chop states' operating points combined as sqrt((I+^2 + I-^2)/2) overstate the output
+       where one state sits on zgen's clamp. At slow_cold and 30 % FS DC four seeds had one state
+       on the clamp, and seeds 11 and 37 were counted as misses at 2.84 and 3.90 % FS.
+     - serious
+     - The DC figures of the mismatch, common_mode_drift and trim_temperature benches come from the
+       later of two 6 us windows of a chopped transient, which must agree with the earlier one
+       within 0.1 % FS. The transient starts from the larger chop state held at the input where
+       its output equals the mean that the two states predict. The combination is still printed.
+     - Rows mismatch, dc_transfer, common_mode, common_mode_drift and trim_temperature, and the
+       comparison of transient and combination in doc/recorded_runs.rst (seeds 11 and 37 read
+       1.17 and 0.28 % FS from the transient).
+

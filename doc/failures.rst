@@ -108,6 +108,46 @@ Bandwidth bench too slow for CI
    Five 40 us segments with a 1.25 ns step ran for more than half an hour. The segments are now
    20 us after a 40 us start at 1 MHz, with a 2.5 ns step.
 
+Bandwidth bench read its reference too early
+   The 1 MHz reference was read at 36 to 44 us, and at slow_cold the averaging loop had not yet
+   settled from zero input (2.69 uA over 32 to 40 us, 3.13 uA over 56 to 64 us), so every step
+   read about 6 % high and the bench gave 2.43 MHz. The reference's chop flips also fell on zero
+   crossings and every step's on peaks, which counted the flip loss as bandwidth. The reference is
+   now read in two windows from below and two from above, refused unless they agree within 0.1 %,
+   and every segment keeps the flips on the input's 45 degree points (design review R24).
+
+Chop states combined on the clamp
+   The mismatch bench combined one operating point in each chop state as the RMS of the two. Where
+   one state's own mean square is negative, its operating point sits on zgen's clamp and reads
+   zero, while the running loop still averages the negative value, so the combination read high:
+   seeds 11 and 37 at slow_cold were counted as misses at 2.84 and 3.90 % FS and read 1.17 and
+   0.28 % FS from a chopped transient. The DC figures now come from chopped transients (R31).
+
+Chopped transients started in the other chop state
+   A transient's own operating point takes the chop source's value at time zero, not the dc value
+   that an operating point of its own takes, so the chopped record bench started from chop low
+   where its comment said high. The shared DC part now inverts the chop pulse where it must start
+   high, and the flips stay at 0.5 us + k us.
+
+A planted fault that the chopper cancels
+   The planted fault that wires one row of the precise array to B1 instead of A1 was caught by
+   the two chop states' combination, 14.19 to 16.24 % FS. Read from chopped transients, the same
+   fault gives 0.09 % FS at fast_hot, and at typical and slow_cold its chop-rate ripple (18 % of
+   the 30 % FS reading) keeps the two reading windows 0.16 and 0.20 % FS apart, so the bench
+   refuses the reading, which is no catch (``signoff run signoff/imarc.toml --only faults`` on
+   commit 9a2ca8b, core extracted). The imbalance between A1 and B1 acts as an input
+   offset, whose cross term the chopper removes. The fault stays planted and listed as uncaught
+   in signoff/pending, and a second DC fault, one of zgen's sum sinks with its degeneration
+   resistor at half length, is caught by the trim_temperature row (3.11 % FS on a patched copy
+   at slow_cold).
+
+A record that looked settled on the clamp
+   The start-up bench was first made to end a record at 400 us when the output had moved less than
+   3.5 nA over the last 200 us. At typical, one LSB above the searched code, the output sat on
+   zgen's clamp at 0.02 nA until about 400 us and settled at 704.5 us, so that rule would have
+   ended the record early and reported a settling time of zero. A record now also needs an
+   output above 100 nA to end early.
+
 Chopped circuit
 ---------------
 

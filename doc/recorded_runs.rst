@@ -186,8 +186,200 @@ without mismatch (``signoff sim records/imarc_records.toml chopped --corner typi
 on the same tree) gives the flip loss on its own, since there is no offset for the
 chopper to cancel: the chopped output reads 0.126 % FS below the operating points at 100 % FS DC
 (6.9935 against 7.0022 uA) and 0.038 % FS below at 30 % FS. A DC input is the worst case for the
-flips, which then all fall at full signal; a sine whose zero crossings carry the flips, as in the
-benches with a 1 MHz input, loses less.
+flips, which then all fall at full signal. A transient's own operating point takes the chop
+source's value at time zero, which is low, so these runs started from the chop-low state, not from
+the chop-high one that the bench's comment named then. The bench now starts them as the mismatch
+bench does (below).
+
+Chopped transients against the combination
+------------------------------------------
+
+Since commit 9a2ca8b the mismatch, common_mode_drift and drift benches read their DC figures from
+chopped transients. After the two chop states' operating points, each level runs 24 us with the
+chopper running. The transient starts from the larger state, which is never on the clamp, held at
+the input where its output equals the chopped mean that the two states predict (the squared
+output's odd term taken from the 100 % points, in proportion to the input), and the input steps to
+its level at 10 ns. The figure is the mean over 18 to 24 us, and the mean over 12 to 18 us must
+agree with it within 0.1 % FS. At 30 % FS and slow_cold the loop settles with a time constant of
+8.5 to 9 us (1.9 us at 100 %). From this start the first chop period is 0.24 to 0.48 % FS off and
+within 0.1 % FS by 8.5 to 14.5 us, and at 24 us the later window sits 0.024 to 0.055 % FS from the
+long-run value, always on the side that the run started from. From the larger state at the full
+input, the same seeds needed 40 to 42 us. A 40 ns step reads within 0.004 % FS of a 20 ns one on
+seed 11.
+
+The seeds whose one state sat on the clamp at 30 % FS in the CI run on commit 2651111, searched and
+read at slow_cold by hand from the deck that ``signoff sim signoff/imarc.toml mismatch --corner
+slow_cold --samples 1`` wrote, with the seed changed (core extracted). Seeds 6 and 22 ran to 40 us
+and were read over the bench's windows afterwards. The ripple is peak to peak over the later
+window, in % of the 30 % reading.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Code
+     - 100 / 30 % FS, transient
+     - Windows at 30 % FS
+     - Error, transient
+     - Error, combination
+     - Ripple
+   * - 11
+     - 122
+     - 6.2439 / 1.9465 uA
+     - 1.9495, 1.9465 uA
+     - 1.17 % FS
+     - 2.84 % FS
+     - 2.43 %
+   * - 37
+     - 143
+     - 6.2524 / 1.8584 uA
+     - 1.8601, 1.8584 uA
+     - 0.28 % FS
+     - 3.90 % FS
+     - 3.82 %
+   * - 6
+     - 90
+     - 6.1524 / 1.7435 uA
+     - 1.7473, 1.7435 uA
+     - 1.66 % FS
+     - 0.76 % FS
+     - 2.26 %
+   * - 22
+     - 133
+     - 6.2597 / 1.8161 uA
+     - 1.8179, 1.8161 uA
+     - 0.99 % FS
+     - 1.21 % FS
+     - 2.93 %
+
+The combination overstated seeds 11 and 37, which the transient puts within 2 % FS, and understated
+seeds 6 and 22. Without mismatch the ripple is 0.045 to 0.058 %.
+
+The bandwidth reference
+-----------------------
+
+The bandwidth bench reads its 1 MHz reference over two successive 2 us windows after the loop has
+come up from zero input, and over two more after a 4 us stretch at FS has brought it back from
+above. ``signoff sim signoff/imarc.toml bandwidth --corner slow_cold --samples 0`` on the working
+tree that became commit 9a2ca8b (core extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Approach
+     - Window
+     - Reading
+     - Change from the window before
+   * - from below
+     - 66 to 68 us
+     - 3.132874 uA
+     -
+   * - from below
+     - 68 to 70 us
+     - 3.133042 uA
+     - +0.0054 %
+   * - from above
+     - 106 to 108 us
+     - 3.134582 uA
+     -
+   * - from above
+     - 108 to 110 us
+     - 3.134138 uA
+     - -0.0142 %
+
+From above the reference reads 0.035 % over the reading from below (0.0057 % at typical, 0.0014 %
+at fast_hot). At slow_cold the loop leaves the zero-input clamp after about 20 us and then settles
+with a time constant near 4.5 us: in a 290 us exploratory run, two successive windows first agreed
+within 0.1 % at 56 to 58 us while the reading was still 0.14 % below its final value, so the
+windows at 66 to 70 us keep about 12 us of margin. Each step then lasts 18 us and is read over its
+last chop period. With 14 us steps the readings still lacked about 5 % of the change since the
+previous step, which put typical at 10.05 MHz, where the 18 us steps give 9.95 MHz.
+
+Time steps
+----------
+
+Each bench's maximum time step was checked once against a run at half of it, by hand on a copy of
+the deck that ``signoff sim`` wrote, with the trim held at the code named (core extracted, on the
+working tree that became commit 9a2ca8b):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Step
+     - At the step
+     - At half the step
+   * - search trial, slow_cold, code 128
+     - 100 ns
+     - 14 us integral 41.403 mV, residual 28.5 nA
+     - 41.382 mV, 28.7 nA
+   * - function, typical, code 128
+     - 20 ns
+     - 6.970846 uA, 0.2791 % FS
+     - 6.970848 uA, 0.2886 % FS
+   * - function, slow_cold, code 124
+     - 20 ns
+     - 6.317927 uA, 0.3001 % FS
+     - 6.318163 uA, 0.2911 % FS
+   * - calibration (logic), typical
+     - 40 ns
+     - code 128, cal_done at 148.51 us
+     - the same
+   * - linearity, typical, code 127
+     - 40 ns
+     - 0.4575 % FS
+     - 0.4574 % FS
+   * - linearity, slow_cold, code 124
+     - 40 ns
+     - 0.7565 % FS
+     - 0.7563 % FS
+   * - supply, typical, code 127
+     - 40 ns
+     - 390.934 uA
+     - 390.944 uA
+   * - bandwidth, slow_cold (14 us steps)
+     - 5 ns
+     - 1 % at 39.10 MHz
+     - 39.25 MHz, no step more than 0.07 % apart
+   * - DC transients, slow_cold, seed 11
+     - 40 ns
+     - 30 % FS error 1.17 % FS
+     - within 0.004 % FS
+
+A 40 ns step in the function bench read 6.3104 uA and 0.3294 % FS at slow_cold, 0.12 % of output
+off the 20 ns run, so it was not taken. In the function bench the step barely changes the CPU time
+(382 to 422 s at 10 to 40 ns), and its saving comes from the shorter record: at slow_cold,
+successive 8 us windows of a 368 us run agreed within 0.0004 % from 23 us after cal_done, and
+within 0.005 % FS from 36 us after the step to half scale, so the bench now reads FS at 180 to 200
+us, steps to half scale at 200.125 us, reads it at 240 to 260 us and ends there.
+
+Start-up at typical
+-------------------
+
+``signoff sim signoff/imarc.toml startup --corner typical`` on the working tree that became commit
+9a2ca8b, before the bench's records could end early, so that all three ran to 1100 us (core
+extracted), searched code 127:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Output at 100, 200, 400 and 1100 us
+     - Settling
+   * - 126
+     - 862.7, 922.1, 923.10, 923.10 nA
+     - 45.8 us
+   * - 127
+     - 531.3, 736.4, 751.16, 751.20 nA
+     - 95.5 us
+   * - 128
+     - 0.02, 0.02, 2.68, 530.05 nA
+     - 704.5 us
+
+One LSB above the searched code the residual at zero input is negative, the loop rests on zgen's
+clamp, and the 10 % FS step leaves it there for about 350 us before it climbs. The start-up bench
+therefore ends a record at 400 us only where the output moved less than 3.5 nA over its last 200
+us and lies above 100 nA, and runs the others to 1100 us.
 
 Calibration at -20 C, reading at 85 C, over six seeds
 ------------------------------------------------------

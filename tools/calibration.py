@@ -2,6 +2,7 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(__file__))
 from figures import need, report, setting  # noqa: E402
@@ -25,8 +26,12 @@ def figures(logic, search, vdd):
 
 
 def measure():
+    # The two runs share nothing, so they run side by side and the bench takes as long as the longer.
     folder, vdd = setting("SIGNOFF_DIR"), float(setting("SIGNOFF_VDD"))
-    runs = {name: simulate(name, "\n".join(inline(os.path.join(ROOT, deck))), folder) for name, deck in DECKS.items()}
+    with ThreadPoolExecutor(len(DECKS)) as pool:
+        started = {name: pool.submit(simulate, name, "\n".join(inline(os.path.join(ROOT, deck))), folder)
+                   for name, deck in DECKS.items()}
+        runs = {name: run.result() for name, run in started.items()}
     return figures(runs["logic"], runs["search"], vdd)
 
 

@@ -359,8 +359,8 @@ def loop(values, folder):
 
 BENCHES = {"function": function, "linearity": linearity, "mismatch": mismatch, "bandwidth": bandwidth,
            "chopped": chopped_transient, "common_mode_drift": common_mode_drift, "search": search,
-           "squaring": squaring, "startup": startup, "loop": loop}
-WITH_FILES = ("startup", "loop")
+           "squaring": squaring, "loop": loop}
+WITH_FILES = ("loop",)
 
 
 def setting(name):

@@ -103,7 +103,8 @@ that failed is listed in signoff/pending. The kit is read from $PDK_ROOT/sky130A
   calibration by the logic from power-up, then 100 % and 50 % FS sines at 1 MHz.
 - `make test` is what CI runs: the unit tests of the bench scripts, the core's layout and its
   extraction, then `signoff run` on every configuration in signoff/, side by side, each printed
-  in turn with its own verdict.
+  in turn with its own verdict. `.ci/run` then prints the wall time of each bench's runs
+  (`python3 tools/bench_times.py build/signoff/NAME/spec`).
 - `make extract` extracts the drawn core (`signoff extract`, which also matches it against
   spice/core.spice) and merges each transistor's fingers into one instance with m and mult equal
   to their count (tools/merge_fingers.py), into build/extracted/core_merged.spice, the core that
