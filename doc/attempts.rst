@@ -75,6 +75,13 @@ The shunt gate's capacitance is set by the copies' area, which the zero spread n
 transconductance by I_b, which the supply limit holds near 12 uA. The three rows cannot all be
 met with the copies on the shunt gate (design review R22).
 
+The bench itself was then corrected (design review R24): the reference is read once settled, from
+below and from above, and every step keeps the chop flips on the input's 45 degree points. On the
+same circuit, ``bash .ci/run`` on a fresh clone of commit 9a2ca8b (core extracted) gives 9.95 MHz
+at typical, 7.34 MHz at fast_hot and 38.76 MHz at slow_cold, where the old bench gave 9.34, 5.37
+and 2.43 MHz. The slow_cold figure was the bench's, and typical and fast_hot still miss by the
+shunt gate's pole. This is no new attempt on the circuit.
+
 Model agreement (at most 1 % FS, DC transfer from 10 to 100 % FS)
 -----------------------------------------------------------------
 
