@@ -35,6 +35,13 @@ netlist lists the transistors in another order, so each seed draws other values 
 same seeds on the schematic, in a signoff run of commit 4a696c7, and on the extraction correlate at
 0.04), and the two runs are two samples of one circuit.
 
+With the DC figures read from chopped transients (design review R31), ``bash .ci/run`` on a fresh
+clone of commit 9a2ca8b gives 36 of 40 on the same circuit and seeds: seeds 11 and 37, which the two
+chop states' combination had counted as misses, read 1.17 and 0.28 % FS. The four misses left are
+seed 4, pinned at code 255 (24.41 % FS), and seeds 31, 30 and 28 at 5.52, 2.64 and 2.03 % FS, whose
+searches ended at residuals of -2.0, +1.35 and +0.24 LSB. This is a corrected bench, not a new
+attempt on the circuit.
+
 Trim against temperature (own row, at most 2 % FS)
 --------------------------------------------------
 

@@ -79,8 +79,9 @@ Characteristics
 ---------------
 
 Figures of the chopped circuit with the core extracted (its fingers merged) and the other blocks
-as schematics, from ``bash .ci/run`` on a fresh clone of commit 2651111 (the run named in the
-README), unless the row names another run.
+as schematics, from ``bash .ci/run`` on a fresh clone of commit 9a2ca8b (the run named in the
+README), unless the row names another run. Sines at 1 MHz have the chop flips on their 45 degree
+points, and DC figures come from chopped transients.
 
 .. list-table::
    :header-rows: 1
@@ -90,29 +91,33 @@ README), unless the row names another run.
      - Value
    * - Output at full scale
      - 1 MHz sine, typical, calibrated by the logic
-     - 6.98 uA (1.27 % below 7.071 uA)
+     - 6.97 uA (1.42 % below 7.071 uA)
    * - Half scale against full scale
      - 1 MHz sines
-     - 0.29 % FS worst (typical)
+     - 0.33 % FS worst (fast_hot)
    * - Linearity, 20 to 100 % FS
      - against the line through 20 and 80 %
-     - 0.48 % FS worst (slow_cold)
+     - 0.49 % FS worst (slow_cold)
    * - Frequency for 1 % error
      - 50 % FS sine
-     - 9.34 MHz at typical, 5.37 MHz at fast_hot, 2.43 MHz at slow_cold (below the
-       specification's 10 MHz)
+     - 9.95 MHz at typical, 7.34 MHz at fast_hot (both below the specification's 10 MHz),
+       38.76 MHz at slow_cold
    * - Calibration time
      - 1 MHz clock, rst_n released 20 us after power-up
      - 128.3 cycles from reset release
    * - Mismatch, 30 % FS DC within 2 % FS
      - 40 seeds, slow_cold
-     - 34 of 40 (the specification asks for 38), one code at 255
+     - 36 of 40 (the specification asks for 38), one code at 255
    * - Zero at the core output before trim
      - 40 seeds, slow_cold
      - 1.61 uA sigma against the DAC's +-3.5 uA
+   * - Chop-rate ripple of a DC output
+     - 30 % FS DC, slow_cold, peak to peak in % of the reading
+     - 1.9 % RMS over 40 seeds, so about 3.8 % for a part with a 2 sigma odd term; 4.6 % on the
+       largest seed, 0.05 % without mismatch
    * - Supply current
      - full-scale sine, typical
-     - 391 uA
+     - 390.9 uA
    * - Crest factor 3.16 against a sine of equal RMS
      - 50 % FS, 10 % duty pulses at 1 us (model)
      - 1.28 % FS worst (fast_hot), 0.87 % FS at typical
@@ -132,7 +137,8 @@ Curves
    Change of the output at 50 % FS against frequency, from its 1 MHz value.
 
 Both plots are written by ``tools/plots.py`` (``make plots``) from the logs of the CI run on commit
-2651111 (core extracted), which each plot names.
+9a2ca8b (core extracted), which each plot names. The 1 MHz point of the frequency plot is the
+bench's settled reference.
 
 .. figure:: plots/core_layout.png
 
@@ -140,7 +146,7 @@ Both plots are written by ``tools/plots.py`` (``make plots``) from the logs of t
    precise PMOS array is at the top, with its diode in the middle row, the NMOS sinks with their
    six cascode wells below it, the loop below them, and the master mirror on the right. The core
    alone holds 1 % of reading at 50 % FS up to 29.96 MHz at fast_hot, 42.45 MHz at typical and
-   beyond 80 MHz at slow_cold (extracted, the CI run on commit 2651111).
+   beyond 80 MHz at slow_cold (extracted, the CI run on commit 9a2ca8b).
 
 Model
 -----
@@ -179,6 +185,11 @@ Known limits
   searched at -20 C and read at 85 C leaves 0.50 % FS at a 30 % FS input, but on six mismatch
   seeds it leaves 0.81 to 26.72 % FS, within 2 % FS on two only (drift bench, slow_cold, extracted
   core, make temperature on the tree of commit cff056c; doc/recorded_runs.rst).
+- A DC input leaves a ripple at the chop rate, because the offset's cross term changes sign with
+  every flip and the loop only averages it. At 30 % FS and slow_cold it is 0.05 % of the reading
+  peak to peak without mismatch and 1.9 % RMS over 40 mismatch seeds, so about 3.8 % for a part
+  whose odd term is 2 sigma, with 4.6 % on the largest of the 40 (mismatch bench, the CI run on
+  commit 9a2ca8b, extracted core).
 - zref other than 00 leaves a pedestal: the output follows sqrt(mean(I_x^2) + I_h^2).
 - The search leaves a residual of 0 to 1 LSB at the core output (design review R23), and the loop
   takes its root: at zero input the output can rest at up to about 0.5 uA (7 % FS) at zref 00, and

@@ -229,15 +229,17 @@ still fails.
        the step confirms. The search's trials run with a 100 ns cap, the function bench ends at
        260 us, start-up records end at 400 us where the output has settled off the clamp, one
        search serves both common-mode drifts, and the codes at -20 and 85 C come from a
-       search-only bench where the corner does not give them already. Starting states written as
-       initial conditions wait for R29.
-     - The CI run's wall time, and the bench times in the README.
+       search-only bench where the corner does not give them already. The start-up and
+       calibration benches run their independent simulations side by side, and the own rows run
+       longest first. Starting states written as initial conditions wait for R29.
+     - The CI run's wall time and the bench times in the README. Not met yet: the clean-clone run
+       on commit 9a2ca8b took well over 45 minutes (signoff/pending, ci_time).
    * - R31
      - Two chop states' operating points combined as sqrt((I+^2 + I-^2)/2) overstate the output
        where one state sits on zgen's clamp. At slow_cold and 30 % FS DC four seeds had one state
        on the clamp, and seeds 11 and 37 were counted as misses at 2.84 and 3.90 % FS.
      - serious
-     - The DC figures of the mismatch, common_mode_drift and trim_temperature benches come from the
+     - The DC figures of the mismatch, common_mode_drift and drift benches come from the
        later of two 6 us windows of a chopped transient, which must agree with the earlier one
        within 0.1 % FS. The transient starts from the larger chop state held at the input where
        its output equals the mean that the two states predict. The combination is still printed.

@@ -255,6 +255,62 @@ window, in % of the 30 % reading.
 The combination overstated seeds 11 and 37, which the transient puts within 2 % FS, and understated
 seeds 6 and 22. Without mismatch the ripple is 0.045 to 0.058 %.
 
+The same comparison over all 40 seeds comes from the mismatch bench of ``bash .ci/run`` on a fresh
+clone of commit 9a2ca8b (core extracted), which prints both readings for every seed. The six seeds
+with the largest odd term, taken as half the difference of the two states' squared outputs at
+100 % FS in % of their mean:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Odd term
+     - Error, transient
+     - Error, combination
+     - Ripple
+     - Window change
+   * - 37
+     - -47.4 %
+     - 0.28 % FS
+     - 3.90 % FS
+     - 3.82 %
+     - 0.026 % FS
+   * - 11
+     - +39.6 %
+     - 1.17 % FS
+     - 2.84 % FS
+     - 2.43 %
+     - 0.049 % FS
+   * - 22
+     - -37.1 %
+     - 0.99 % FS
+     - 1.21 % FS
+     - 2.93 %
+     - 0.029 % FS
+   * - 6
+     - -31.2 %
+     - 1.66 % FS
+     - 0.76 % FS
+     - 2.26 %
+     - 0.061 % FS
+   * - 12
+     - -24.6 %
+     - 1.20 % FS
+     - 1.17 % FS
+     - 1.76 %
+     - 0.033 % FS
+   * - 35
+     - -23.8 %
+     - 0.54 % FS
+     - 0.45 % FS
+     - 2.67 %
+     - 0.008 % FS
+
+The odd term's standard deviation over the 40 seeds is 16.8 %. The transients put 36 seeds within
+2 % FS and the combination 34. Of the 36 seeds whose odd term is below 25 %, 35 agree within
+0.1 % FS and the other within 0.11 % FS, while above it the two part by up to 3.6 % FS. The largest window change of the
+40 seeds is 0.091 % FS, on seed 39, whose ripple of 4.57 % is the largest.
+
 The bandwidth reference
 -----------------------
 
