@@ -76,17 +76,17 @@ Planted faults, each applied to a copy by the sign-off command, in the same CI r
 | One row of the precise array wired to B1 instead of A1, drawn and entered alike | dc_transfer | not caught: the chopper cancels the imbalance at DC (0.09 % FS at fast_hot), and at typical and slow_cold its ripple keeps the bench from a settled reading; listed in signoff/pending |
 | One of zgen's sum sinks with its degeneration resistor at half length | trim_temperature | planted after that run: 3.11 % FS on a patched copy at slow_cold (`signoff sim ... drift`) |
 | B1's body entered on vss in the core's schematic only | LVS of the core | caught |
-| The SAR decision inverted | logic_bench | SARFAULT |
+| The SAR decision inverted | logic_bench | caught: 87 failures |
 | The sinks' deep n-well drawn short, one cascode well on the substrate | LVS of the core | caught |
-| R_c drawn at half length, so the pulses of crest factor 3.16 clip | crest_factor | RCFAULT |
+| R_c drawn at half length, so the pulses of crest factor 3.16 clip | crest_factor | caught: 2.42 to 16.05 % FS at the three corners |
 
 ## CI time
 
-The run above took CITIME s of wall time on 8 cores, against the 30 minutes that the
+The run above took 8720 s of wall time on 8 cores, against the 30 minutes that the
 specification aims at (signoff/pending, ci_time). Other runs shared the machine for its first 80
-minutes, and in that commit the start-up bench still ran its three records one after the other,
-which alone kept the run going for its last 40 minutes. The start-up and calibration benches now
-run their independent simulations side by side. Each bench's runs, from the same run
+minutes, and in that commit the start-up bench still ran its three records one after the other
+(49 minutes at slow_cold). The planted faults took the last 557 s. The start-up and calibration
+benches now run their independent simulations side by side. Each bench's runs, from the same run
 (`tools/bench_times.py`; a run's time is from its start to its log's last write, on a loaded
 machine):
 
