@@ -45,3 +45,19 @@ def test_command_bench_outside_signoff_fails_with_a_message():
                           env=environment)
     assert done.returncode == 1
     assert "SIGNOFF_DIR" in done.stderr and "is not set" in done.stderr
+
+
+def test_runs_side_by_side_keep_their_names(monkeypatch):
+    monkeypatch.setattr(runs, "simulate", lambda name, body, folder: {"deck": body, "folder": folder})
+    found = runs.simulate_together({"logic": "a", "search": "b"}, "here")
+    assert found == {"logic": {"deck": "a", "folder": "here"}, "search": {"deck": "b", "folder": "here"}}
+
+
+def test_a_failed_run_side_by_side_fails(monkeypatch):
+    def simulate(name, body, folder):
+        if name == "search":
+            raise runs.FigureError("the search run failed")
+        return {}
+    monkeypatch.setattr(runs, "simulate", simulate)
+    with pytest.raises(runs.FigureError, match="search"):
+        runs.simulate_together({"logic": "a", "search": "b"}, "here")

@@ -2,11 +2,10 @@
 
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(__file__))
 from figures import need, report, setting  # noqa: E402
-from runs import ROOT, inline, simulate  # noqa: E402
+from runs import ROOT, inline, simulate_together  # noqa: E402
 
 DECKS = {"logic": "benches/calibration.sp", "search": "benches/calibration_search.sp"}
 CLOCK_PERIOD = 1e-6
@@ -28,10 +27,7 @@ def figures(logic, search, vdd):
 def measure():
     # The two runs share nothing, so they run side by side and the bench takes as long as the longer.
     folder, vdd = setting("SIGNOFF_DIR"), float(setting("SIGNOFF_VDD"))
-    with ThreadPoolExecutor(len(DECKS)) as pool:
-        started = {name: pool.submit(simulate, name, "\n".join(inline(os.path.join(ROOT, deck))), folder)
-                   for name, deck in DECKS.items()}
-        runs = {name: run.result() for name, run in started.items()}
+    runs = simulate_together({name: "\n".join(inline(os.path.join(ROOT, deck))) for name, deck in DECKS.items()}, folder)
     return figures(runs["logic"], runs["search"], vdd)
 
 

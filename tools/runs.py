@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 
 from figures import FigureError, read_values, setting
 
@@ -73,3 +74,10 @@ def simulate(name, body, folder, netlist=None):
     if done.returncode != 0 or trouble:
         raise FigureError(f"the {name} run failed ({trouble[0].strip() if trouble else f'exit {done.returncode}'}); see {name}.log")
     return read_values(text)
+
+
+def simulate_together(bodies, folder):
+    """Run independent deck bodies {name: body} side by side; returns {name: the log's values}."""
+    with ThreadPoolExecutor(len(bodies)) as pool:
+        started = {name: pool.submit(simulate, name, body, folder) for name, body in bodies.items()}
+        return {name: run.result() for name, run in started.items()}

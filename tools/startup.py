@@ -2,16 +2,14 @@
 
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(__file__))
-from figures import FigureError, need, report, setting, startup  # noqa: E402
-from runs import ROOT, inline, simulate  # noqa: E402
+from figures import TRIM_CODES, FigureError, need, report, setting, startup  # noqa: E402
+from runs import ROOT, inline, simulate, simulate_together  # noqa: E402
 
 SEARCH_DECK = "benches/search.sp"
 RECORD_DECK = "benches/startup.sp"
 OFFSETS = {"below": -1, "searched": 0, "above": 1}  # LSB from the searched code
-TRIM_CODES = 256
 
 
 def record_body(code, name, deck):
@@ -31,11 +29,7 @@ def measure():
     folder = setting("SIGNOFF_DIR")
     (searched,) = need(simulate("search", "\n".join(inline(os.path.join(ROOT, SEARCH_DECK))), folder), "trim_code")
     deck = "\n".join(inline(os.path.join(ROOT, RECORD_DECK)))
-    codes = trial_codes(searched)
-    with ThreadPoolExecutor(len(codes)) as pool:
-        runs = [pool.submit(simulate, f"startup_{name}", record_body(code, name, deck), folder) for name, code in codes.items()]
-        for run in runs:
-            run.result()
+    simulate_together({f"startup_{name}": record_body(code, name, deck) for name, code in trial_codes(searched).items()}, folder)
     return {"trim_code": searched, **startup({}, folder)}
 
 
