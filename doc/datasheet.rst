@@ -1,13 +1,13 @@
 IMARC true-RMS detector
 =======================
 
-IMARC turns a differential input of up to 200 mV peak into a DC current equal to the input's RMS
-value, 7.071 uA for a full-scale sine. It is built for the baseband AGC loop of a receiver with
-channels up to 10 MHz wide, on SKY130 at 1.62 to 1.98 V and -20 to 85 C. The converter computes
-the mean square implicitly: a balanced V-to-I stage with R_c = 20 kohm drives a doubled
-translinear loop of subthreshold nfet_01v8 devices, and an integrating OTA adjusts the output
-current I_z until the loop's residual averages to zero, so that I_z = sqrt(mean(I_x^2)). There is
-no rectifier in the signal path.
+IMARC turns a differential input of up to 200 mV peak into a DC current proportional to the input's
+RMS value (the RMS over R_c = 20 kohm, 7.071 uA at a full-scale sine at typical). It is built for
+the baseband AGC loop of a receiver with channels up to 10 MHz wide, on SKY130 at 1.62 to 1.98 V and
+-20 to 85 C. The converter computes the mean square implicitly: a balanced V-to-I stage with R_c =
+20 kohm drives a doubled translinear loop of subthreshold nfet_01v8 devices, and an integrating OTA
+adjusts the output current I_z until the loop's residual averages to zero, so that I_z =
+sqrt(mean(I_x^2)). There is no rectifier in the signal path.
 
 Every I_o of the loop is a precise PMOS source less an NMOS copy of the V-to-I's shunt currents,
 and C and the 2 I_o reference come from a master cell of the same structure in which I_x cancels
@@ -16,8 +16,10 @@ term of the V-to-I's offset averages out on C_avg.
 
 At power-up the input is disconnected and the loop's zero is trimmed by an 8-bit current DAC. The
 search takes 129 cycles of a 1 MHz clock after the rising edge of rst_n, and cal_done then goes
-high. rst_n must stay low for at least 20 us after the supply and ibias are up, so that the
-precise mirrors have settled before the first decision. The output is valid once the averaging
+high. rst_n must stay low for at least 20 us after the supply and ibias are up. After a supply
+ramp of 1 us, a start-up circuit has the trim DAC's bias within 0.3 mV of its level by then, and
+the search ends at the code that it finds from a settled start, at the three corners (power-up
+bench, the CI run named in the README). The output is valid once the averaging
 loop has settled, within 1 ms of a step from zero input.
 
 Every figure below is from the schematic with estimated wire loads unless it says extracted. The

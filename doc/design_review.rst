@@ -6,7 +6,7 @@ plan. Each finding below was worked through as a concrete case at the worst corn
 of the plan added the cases D1 to D3, and the reviews of the chopped circuit added R11 to R20. R21
 and R22 were found while the chopped circuit was built, by the contribution run and the bandwidth
 bench, and the review of the chopped build with its core drawn added R24, R30 and R31 on the
-benches themselves. The table keeps what was found, what was changed, and which
+benches themselves. R32 came from a power-up bench with the supply ramped. The table keeps what was found, what was changed, and which
 bench or run now covers it. Rows in signoff/pending say where a covering run is not built yet or
 still fails.
 
@@ -247,3 +247,9 @@ still fails.
        comparison of transient and combination in doc/recorded_runs.rst (seeds 11 and 37 read
        1.17 and 0.28 % FS from the transient).
 
+   * - R32
+     - After a 1 us supply ramp the trim DAC's bias took 35 us to settle and zgen kept stale
+       charge; the first decision erred.
+     - serious
+     - Start-up circuit in the DAC; zgen held off without a hold current.
+     - powerup_code and powerup_residual.

@@ -182,6 +182,35 @@ First decision of the logic off by two codes
    integration. With rst_n released 20 us after power-up both give 126, so the benches hold
    rst_n low for 20 us, and the datasheet asks for that much after supply and bias are up.
 
+Power-up
+--------
+
+The trim DAC's bias was still starting at the first decision
+   After a 1 us supply ramp with no initial condition, the trim DAC's reference (ib/23, about
+   0.43 uA) had to charge some 580 long sink units on vbn, and vbp lagged it: at rst_n release,
+   20 us after the ramp, vbp still sat at 1.74 V at typical and 1.60 V at slow_cold against 0.80
+   and 0.52 V settled. The first integration then saw a residual far from its settled value (vavg
+   ran down to 5 mV), and the logic kept bit 7 and ended at 128 at slow_cold where a settled start
+   gives 124 (power-up bench on the working tree before the fix). Every whole-circuit bench had
+   started from an operating point with the supply already up, so none saw it, and the 20 us hold
+   in "First decision of the logic off by two codes" came from such a run. The DAC now has a start-up circuit: a detector of 40 units on vbn
+   against a copy of I_ref holds a switch open that feeds 8 I_ref into vbn and pulls vbp down,
+   until vbn is within about 7 mV of its level. At rst_n release, 20 us after the ramp, vbn is
+   then within 0.27 mV and vbp within 0.37 mV of their final values at every corner (power-up
+   bench on the working tree with both fixes, signoff sim at the three corners).
+
+zgen's mirrors kept their charge through the search
+   With zref 00 nothing drives zgen's gate lines ng and pg during calibration, so they keep what
+   they held before and leak it away over hundreds of microseconds. An operating point with the
+   logic's outputs unknown leaves cal at half supply and zgen half on: at typical the settled
+   start's ng sat at 0.28 V and pg at 1.44 V during the first integration, and zgen fed some
+   20 nA into c1 and c2 and took some 10 nA from sum. The settled start then ended at 128 where
+   the ramped one ended at 127, and the two first windows differed by 0.9 LSB (power-up bench at
+   typical with the DAC's start-up circuit in, before this fix). A recalibration through rst_n
+   starts the same way, from zgen in operation. zgen now pulls hs, and through xsc ng, to vss and
+   lifts pg to vdd during calibration when no hold current is selected, and both starts end at
+   127 at typical.
+
 Layout
 ------
 

@@ -101,7 +101,20 @@ XH2_0 h2_0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 nf=1 ad=0.29 as=0.29 pd=
 XH2_1 s2_h vbn h2_0 vss sky130_fd_pr__nfet_01v8 w=1 l=12 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ upper unit of the stack
 XK2_h pa2 vcn s2_h vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ cascode for the half unit
 
+* START-UP
+* After a fast supply ramp, ib/23 alone would take some 35 us to charge the array's gates on vbn,
+* and vbp would then lag it. Until vbn is near its level, XSA draws less than XSP gives, so st is
+* high: XSS feeds XSC's current into vbn and XSL pulls vbp down to where XPD conducts. Once vbn
+* is within n U_T ln 1.25 (about 7 mV) of its level, XSA sinks more than XSP and st falls to some
+* 50 mV, where XSS and XSL are off by half a volt; the last millivolts settle on I_ref.
+XSP st ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XPC, I_ref into st
+XSA st vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 nf=1 ad=0.145 as=0.154 pd=1.29 ps=1.37 m=40 mult=40 $ 40 units against XSP's 32: the 25 % is some nine sigma of the XSP-XPC pair in moderate inversion
+XSC sc ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8 $ 8 I_ref, 3.5 uA charges vbn in about 3 us
+XSS sc st vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, off with st low
+XSL vbp st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long: 3 to 6 uA with st high, so XPS1 and XPS2 give four times that only while vbn charges
+
 * WIRE LOADS
+Cwst st vss 5f $ estimate
 Cwvbn vbn vss 20f $ estimate
 Cwvcn vcn vss 20f $ estimate
 Cwvbp vbp vss 10f $ estimate

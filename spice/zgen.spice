@@ -31,6 +31,25 @@ xs2 ha2 h2 hs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 p
 xs4 ha4 h4 hs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum switch
 xsc hs cal ng vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, I_h only in calibration
 
+* OFF IN CALIBRATION WITHOUT A HOLD CURRENT
+* With zref 00 no hold current reaches ng during calibration. Left alone, ng and pg would keep
+* what they held before (in operation, or half on in an operating point with the logic unknown)
+* and leak it away over hundreds of microseconds, feeding c1, c2 and sum through the search. So
+* during calibration with no hold current selected, xsz pulls hs, and through xsc ng, to vss, and
+* xpu lifts pg to vdd.
+xnp1 hq1 h1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, hn = NOR(h1, h2, h4)
+xnp2 hq2 h2 hq1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xnp4 hn h4 hq2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xnn1 hn h1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xnn2 hn h2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xnn4 hn h4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xna1 hx cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, hx = NAND(cal, hn)
+xna2 hx hn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xna3 hx cal hy vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xna4 hy hn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xsz hs hn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum; hs is cut from ng by xsc in operation
+xpu pg hx vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, a few kohm on the array's gate line
+
 * NMOS COPY ARRAY
 xnd ng ng nds vss sky130_fd_pr__nfet_01v8 w=96 l=4 nf=8 ad=13.9 as=17.4 pd=98.3 ps=123 $ 384 um^2 units for 0.3 % copy ratio
 xns1 ks1 ng ns1 vss sky130_fd_pr__nfet_01v8 w=96 l=4 nf=8 ad=13.9 as=17.4 pd=98.3 ps=123 $ sum sink unit, as xnd

@@ -29,9 +29,13 @@ SWITCHES = [  # (block, instance) name patterns
     ("integ", "xs[np]"),  # reset switch across C_avg
     ("zgen", "xtg[np]"),  # transmission gate into the transconductor
     ("zgen", "xoff"),  # parks the transconductor in calibration
-    ("zgen", "xs[124c]"),  # hold current switches
+    ("zgen", "xs[124cz]"),  # hold current switches, and the pull-down of hs without a hold current
+    ("zgen", "xn[pn][124]"),  # NOR of the hold selects
+    ("zgen", "xna[1-4]"),  # NAND of cal and that NOR
+    ("zgen", "xpu"),  # lifts pg in calibration without a hold current
     ("trimdac", "xs[12]_*"),  # bit switches, in triode when closed
     ("trimdac", "xi[np][0-7]"),  # bit complement inverters
+    ("trimdac", "xs[asl]"),  # start-up: the detector, in triode once vbn is up, and the two switches it opens
     ("latch", "*"),  # clocked comparator and its SR latch
     ("sky130_fd_sc_*", "*"),  # kit logic cells
 ]

@@ -2,9 +2,10 @@
 
 IMARC is a true-RMS detector IP for SkyWater SKY130, the baseband AGC detector of a wireless receiver
 with channels up to 10 MHz wide. It turns a differential input of up to 200 mV peak into a DC output
-current equal to the input's RMS value (7.071 uA at a full-scale sine) without a rectifier. A balanced
-V-to-I stage feeds a doubled translinear loop of subthreshold nfet_01v8 devices in isolated p-wells,
-and an integrating OTA closes the loop so that the output current is the root of the mean square.
+current proportional to the input's RMS value (the RMS over R_c = 20 kohm, 7.071 uA at a full-scale
+sine at typical) without a rectifier. A balanced V-to-I stage feeds a doubled translinear loop of
+subthreshold nfet_01v8 devices in isolated p-wells, and an integrating OTA closes the loop so that the
+output current is the root of the mean square.
 Every I_o of the loop is a precise PMOS source less an NMOS copy of the V-to-I's shunt currents, so
 they all follow one geometric ratio. An input chopper swaps the two follower gates on every clock,
 which cancels the cross term of the V-to-I's offset. At power-up a successive-approximation search
