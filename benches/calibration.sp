@@ -26,8 +26,8 @@ vground vss 0 0
 ibias vdd ibias 10u
 
 * CLOCK, RESET AND PINS
-* rst_n rises 20 us after power-up. The precise mirrors start from an operating point with the
-* logic's outputs unknown, and a release after 2 us moved the first decision by 2 LSB at slow_cold.
+* rst_n rises 20 us after the start, the datasheet's minimum after power-up. The run starts from an
+* operating point; the power-up bench ramps the supply.
 vclock clk_source 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
 rclock clk_source clk 50
 vreset rst_source 0 pwl(0 0 20.2u 0 20.21u {vdd})

@@ -42,6 +42,12 @@ seed 4, pinned at code 255 (24.41 % FS), and seeds 31, 30 and 28 at 5.52, 2.64 a
 searches ended at residuals of -2.0, +1.35 and +0.24 LSB. This is a corrected bench, not a new
 attempt on the circuit.
 
+``bash .ci/run`` on a fresh clone of commit c09d336 gives 37 of 40. That commit added the trim DAC's
+start-up circuit and zgen's switches for the power-up issue, which changes every seed's draws, so
+this is another sample of the circuit, not a new attempt. The misses are seed 4, pinned at code 255
+(23.77 % FS), seed 1 at 5.99 % FS, whose search kept code 192 after a trial that a code step
+disturbed (signoff/pending, doc/recorded_runs.rst, Power-up), and seed 30 at 2.02 % FS.
+
 Trim against temperature (own row, at most 2 % FS)
 --------------------------------------------------
 

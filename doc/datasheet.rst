@@ -17,7 +17,7 @@ term of the V-to-I's offset averages out on C_avg.
 At power-up the input is disconnected and the loop's zero is trimmed by an 8-bit current DAC. The
 search takes 129 cycles of a 1 MHz clock after the rising edge of rst_n, and cal_done then goes
 high. rst_n must stay low for at least 20 us after the supply and ibias are up. After a supply
-ramp of 1 us, a start-up circuit has the trim DAC's bias within 0.3 mV of its level by then, and
+ramp of 1 us, a start-up circuit has the trim DAC's bias within 0.4 mV of its level by then, and
 the search ends at the code that it finds from a settled start, at the three corners (power-up
 bench, the CI run named in the README). The output is valid once the averaging
 loop has settled, within 1 ms of a step from zero input.
@@ -81,9 +81,10 @@ Characteristics
 ---------------
 
 Figures of the chopped circuit with the core extracted (its fingers merged) and the other blocks
-as schematics, from ``bash .ci/run`` on a fresh clone of commit 9a2ca8b (the run named in the
+as schematics, from ``bash .ci/run`` on a fresh clone of commit c09d336 (the run named in the
 README), unless the row names another run. Sines at 1 MHz have the chop flips on their 45 degree
-points, and DC figures come from chopped transients.
+points, and DC figures come from chopped transients. The gain is set by R_c, a res_high_po
+resistor, so the output at a given input follows that resistor's process spread.
 
 .. list-table::
    :header-rows: 1
@@ -93,33 +94,36 @@ points, and DC figures come from chopped transients.
      - Value
    * - Output at full scale
      - 1 MHz sine, typical, calibrated by the logic
-     - 6.97 uA (1.42 % below 7.071 uA)
+     - 6.99 uA (1.13 % below 7.071 uA)
+   * - Output at full scale, slow_cold and fast_hot
+     - 1 MHz sine, calibrated by the logic
+     - 6.32 uA at slow_cold (10.65 % below 7.071 uA), 7.87 uA at fast_hot (11.24 % above)
    * - Half scale against full scale
      - 1 MHz sines
-     - 0.33 % FS worst (fast_hot)
+     - 0.31 % FS worst (fast_hot)
    * - Linearity, 20 to 100 % FS
      - against the line through 20 and 80 %
      - 0.49 % FS worst (slow_cold)
    * - Frequency for 1 % error
      - 50 % FS sine
-     - 9.95 MHz at typical, 7.34 MHz at fast_hot (both below the specification's 10 MHz),
+     - 9.95 MHz at typical, 7.33 MHz at fast_hot (both below the specification's 10 MHz),
        38.76 MHz at slow_cold
    * - Calibration time
      - 1 MHz clock, rst_n released 20 us after power-up
      - 128.3 cycles from reset release
    * - Mismatch, 30 % FS DC within 2 % FS
      - 40 seeds, slow_cold
-     - 36 of 40 (the specification asks for 38), one code at 255
+     - 37 of 40 (the specification asks for 38), one code at 255
    * - Zero at the core output before trim
      - 40 seeds, slow_cold
      - 1.61 uA sigma against the DAC's +-3.5 uA
    * - Chop-rate ripple of a DC output
      - 30 % FS DC, slow_cold, peak to peak in % of the reading
      - 1.9 % RMS over 40 seeds, so about 3.8 % for a part with a 2 sigma odd term; 4.6 % on the
-       largest seed, 0.05 % without mismatch
+       largest seed, 0.04 % without mismatch
    * - Supply current
      - full-scale sine, typical
-     - 390.9 uA
+     - 391.4 uA
    * - Crest factor 3.16 against a sine of equal RMS
      - 50 % FS, 10 % duty pulses at 1 us (model)
      - 1.28 % FS worst (fast_hot), 0.87 % FS at typical
@@ -139,7 +143,7 @@ Curves
    Change of the output at 50 % FS against frequency, from its 1 MHz value.
 
 Both plots are written by ``tools/plots.py`` (``make plots``) from the logs of the CI run on commit
-9a2ca8b (core extracted), which each plot names. The 1 MHz point of the frequency plot is the
+c09d336 (core extracted), which each plot names. The 1 MHz point of the frequency plot is the
 bench's settled reference.
 
 .. figure:: plots/core_layout.png
@@ -148,7 +152,7 @@ bench's settled reference.
    precise PMOS array is at the top, with its diode in the middle row, the NMOS sinks with their
    six cascode wells below it, the loop below them, and the master mirror on the right. The core
    alone holds 1 % of reading at 50 % FS up to 29.96 MHz at fast_hot, 42.45 MHz at typical and
-   beyond 80 MHz at slow_cold (extracted, the CI run on commit 9a2ca8b).
+   beyond 80 MHz at slow_cold (extracted, the CI run on commit c09d336).
 
 Model
 -----
@@ -188,10 +192,10 @@ Known limits
   seeds it leaves 0.81 to 26.72 % FS, within 2 % FS on two only (drift bench, slow_cold, extracted
   core, make temperature on the tree of commit cff056c; doc/recorded_runs.rst).
 - A DC input leaves a ripple at the chop rate, because the offset's cross term changes sign with
-  every flip and the loop only averages it. At 30 % FS and slow_cold it is 0.05 % of the reading
+  every flip and the loop only averages it. At 30 % FS and slow_cold it is 0.04 % of the reading
   peak to peak without mismatch and 1.9 % RMS over 40 mismatch seeds, so about 3.8 % for a part
   whose odd term is 2 sigma, with 4.6 % on the largest of the 40 (mismatch bench, the CI run on
-  commit 9a2ca8b, extracted core).
+  commit c09d336, extracted core).
 - zref other than 00 leaves a pedestal: the output follows sqrt(mean(I_x^2) + I_h^2).
 - The search leaves a residual of 0 to 1 LSB at the core output (design review R23), and the loop
   takes its root: at zero input the output can rest at up to about 0.5 uA (7 % FS) at zref 00, and

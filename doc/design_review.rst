@@ -232,8 +232,8 @@ still fails.
        search-only bench where the corner does not give them already. The start-up and
        calibration benches run their independent simulations side by side, and the own rows run
        longest first. Starting states written as initial conditions wait for R29.
-     - The CI run's wall time and the bench times in the README. Not met yet: the clean-clone run
-       on commit 9a2ca8b took well over 45 minutes (signoff/pending, ci_time).
+     - The CI run's wall time and the bench times in the README: 1731 s on the clean-clone run of
+       commit c09d336, against 8720 s on commit 9a2ca8b, most of it the machine's.
    * - R31
      - Two chop states' operating points combined as sqrt((I+^2 + I-^2)/2) overstate the output
        where one state sits on zgen's clamp. At slow_cold and 30 % FS DC four seeds had one state

@@ -489,6 +489,66 @@ rst_n (datasheet, Calibration); a DAC with the 1/T law of the zero is later work
 signoff/pending. Seed 4 is pinned at code 255 already at -20 C, so its small error at 85 C says
 nothing about the trim.
 
+Power-up
+--------
+
+The power-up bench (tools/powerup.py) runs the whole circuit with its logic after a 1 us supply
+ramp and from a settled start, side by side. These runs used ``signoff sim signoff/imarc.toml
+powerup`` on the working tree named, the core extracted, the other blocks schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tree
+     - typical
+     - slow_cold
+     - fast_hot
+   * - b00d961 with the bench added (before the fix)
+     - codes 128 and 128; the ramped run's vavg reached 8 mV, so no residual was read
+     - codes 128 and 124; vavg reached 5 mV; vbp 1.599 V at release against 0.521 V
+     - not run
+   * - DAC start-up circuit with 48 detector units, zgen unchanged
+     - codes 127 and 128, residual -0.92 LSB
+     - codes 124 and 124, -0.48 LSB
+     - codes 130 and 130, -1.03 LSB
+   * - the same with zgen's ng pulled down in calibration, pg left alone
+     - codes 127 and 128, -0.89 LSB
+     - not run
+     - codes 130 and 130, -0.98 LSB
+   * - the same with pg lifted too
+     - codes 127 and 127, +0.18 LSB
+     - not run
+     - codes 130 and 130, +0.17 LSB
+   * - 40 detector units, zgen held off (as committed in c09d336)
+     - codes 127 and 127, +0.19 LSB, vbn -0.12 mV at release
+     - codes 124 and 124, +0.29 LSB, vbn -0.27 mV
+     - codes 130 and 130, +0.15 LSB, vbn -0.07 mV
+
+Codes are ramped and settled; the residual is the first window's mean, ramped less settled, in the
+LSB that the settled run's second window gives. With both fixes in (48 detector units), the node voltages of the two
+runs at typical, saved whole to 37 us, differ most in the integrator and the OTA before the first
+reset (vavg by 0.88 V at 21 us, where the ramped run's integrator has not been reset since the
+ramp), and vavg's difference forms within 1.5 us of the reset's opening (-6.4 mV by 24 us) and then
+holds: what remains of the residual is the OTA's recovery from a different state, not the DAC,
+whose vbn differs by 0.07 mV at 24 us.
+
+The detector trips where 40 units on vbn sink more than the copy of I_ref. On the trim DAC and
+the bias block alone after the same ramp (a deck outside the project, the kit's mismatch on, seeds
+1 to 16 at each corner), st ended between 40 and 55 mV on all 48 runs, so the switches were off on
+every seed.
+
+A code step disturbs the same bias line. On the trim DAC and the bias block alone at slow_cold
+without mismatch (a deck outside the project: operating point at code 128, step to 192 at 0.5 us,
+pa1 and pa2 held at vdd - 0.5 V), vbn fell by 10.2 mV within 0.5 us and was still 0.15 mV low at
+20 us, and pa1's current over a trial's window (1.5 to 15.5 us) averaged 61 nA off its value at
+20 us; the DAC as it was on commit b00d961 gave 11.3 mV and 65 nA. In the CI run on commit c09d336
+this step made the deck's search keep code 192 on seed 1 at slow_cold, where the residual at 192
+is -0.085 uA (signoff/pending).
+
+KLU and the default sparse solver gave the same figures to the digit on the loop, search and
+saturation benches at fast_hot, and on the power-up bench's settled run at typical, which took
+64 s against 77 s.
+
 The drawn core
 --------------
 

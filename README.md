@@ -35,7 +35,7 @@ The core is drawn (`make layout`), and its own row runs on its extracted netlist
 signoff/core.toml. The whole-circuit rows simulate the extracted core too, with each transistor's
 fingers merged into one instance (`make extract`); the other blocks are schematics with estimated
 wire loads. Every figure below comes from one run, `bash .ci/run` on a fresh clone of commit
-9a2ca8b with an empty HOME, and is the worst value over the corners, at the corner named. Figures
+c09d336 with an empty HOME, and is the worst value over the corners, at the corner named. Figures
 marked model come from the real-number model with the transistors' parameters at that corner; the
 others are transistor-level, with the core extracted. Every bench at 1 MHz puts the chop flips on
 the input's 45 degree points, and the DC rows read chopped transients (design review R24, R31).
@@ -43,39 +43,41 @@ Open items, with their best figures, are in signoff/pending.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
-| Output at FS sine against 7.071 uA, calibrated by the logic | at most 5 % | 1.42 % | typical | met |
-| Output at 50 % FS against half the output at FS | at most 2 % FS | 0.33 % FS | fast_hot | met |
+| Output at FS sine against 7.071 uA, calibrated by the logic | at most 5 % | 1.13 % | typical | met |
+| Output at 50 % FS against half the output at FS | at most 2 % FS | 0.31 % FS | fast_hot | met |
 | Linearity, 20 to 100 % FS at 1 MHz, against the 20/80 % line | at most 2 % FS (stretch 1) | 0.49 % FS | slow_cold | met, stretch met |
 | Crest factor 3.16 against a sine, 50 % FS (model) | at most 2 % FS | 1.28 % FS | fast_hot | met |
-| Frequency for 1 % error at 50 % FS | at least 10 MHz | 7.34 MHz (9.95 at typical, 38.76 at slow_cold) | fast_hot | open |
-| Mismatch, 30 % FS DC within 2 % FS, trim searched per seed | at least 38 of 40 | 36 of 40 | slow_cold | open |
+| Frequency for 1 % error at 50 % FS | at least 10 MHz | 7.33 MHz (9.95 at typical, 38.76 at slow_cold) | fast_hot | open |
+| Mismatch, 30 % FS DC within 2 % FS, trim searched per seed | at least 38 of 40 | 37 of 40 | slow_cold | open |
 | Calibration, cycles of a 1 MHz clock | at most 136 | 128.3 | slow_cold | met |
-| Model against transistors, DC transfer (model and transistors) | at most 1 % FS | 3.64 % FS (0.47 at typical, 0.20 at fast_hot) | slow_cold | open |
+| Model against transistors, DC transfer (model and transistors) | at most 1 % FS | 3.64 % FS (0.47 at typical, 0.23 at fast_hot) | slow_cold | open |
 | Averaging loop phase margin, 10 to 100 % FS | at least 55 deg | 88.2 deg | fast_hot | met |
 | OTA in its own capacitive loop | at least 60 deg | 81.0 deg | fast_hot | met |
 | Worst local loop of the V-to-I and the core | at least 55 deg | 57.1 deg | fast_hot | met |
-| Start-up, settling after a step from zero to 10 % FS | at most 1000 us | 767.5 us (704.5 at typical) | slow_cold | met |
-| Supply current at FS | at most 400 uA | 390.9 uA | typical | met |
+| Start-up, settling after a step from zero to 10 % FS | at most 1000 us | 768.5 us (706.5 at typical) | slow_cold | met |
+| Supply current at FS | at most 400 uA | 391.4 uA | typical | met |
 | Logic bench around the model | 0 failures | 0 | | met |
 | Reset test of the logic, unknown outputs | 0 | 0 | | met |
 | Routed logic, worst setup and hold slack (slow and fast corners, 5 % derate) | 0 ns or more | 598.56 ns setup, 0.20 ns hold | | met |
 | Routed logic, violations left by the router | 0 | 0 | | met |
 | Core alone, frequency for 1 % error at 50 % FS (extracted) | at least 10 MHz | 29.96 MHz (42.45 at typical, above 80 at slow_cold) | fast_hot | met |
 | Core layout: Magic's full rules, the kit's KLayout deck, LVS against spice/core.spice | clean | clean | | met |
-| DC transfer, 30 % against 100 % FS DC, no mismatch (own row) | at most 2 % FS | 0.49 % FS | fast_hot | met |
-| Same, input common mode 0.85 and 0.95 V, and a 50 mV drift after calibration (own rows) | at most 2 % FS | 0.49 % FS | fast_hot | met |
+| DC transfer, 30 % against 100 % FS DC, no mismatch (own row) | at most 2 % FS | 0.45 % FS | slow_cold | met |
+| Same, input common mode 0.85 and 0.95 V, and a 50 mV drift after calibration (own rows) | at most 2 % FS | 0.48 % FS | slow_cold | met |
 | Trim searched at -20 C and read at 85 C, no mismatch (own row) | at most 2 % FS | 0.51 % FS | slow_cold | met |
 | Trim code without mismatch at the corners, and at -20 and 85 C (own rows) | 120 to 136 | 125 to 130 | | met |
 | Zero spread over the 40 seeds (own row) | at most 1.4 uA sigma | 1.61 uA | slow_cold | open |
-| Logic's code against the deck's search (own rows) | 0 | 1 LSB at slow_cold and typical, and on 3 of 6 seeds | slow_cold | open |
+| Logic's code against the deck's search (own rows) | 0 | 1 LSB at slow_cold, equal at typical and fast_hot; up to 6 LSB on 4 of 6 seeds | slow_cold | open |
+| Logic's code after a 1 us supply ramp against a settled start (own row) | 0 | 0 at all three corners | | met |
+| First window's residual after that ramp against a settled start (own row) | within 0.5 LSB | 0.29 LSB | slow_cold | met |
 | Least saturation margin, 0.85 and 0.95 V common mode, +-112 mV (own row) | at least 0 mV | 20.7 mV | fast_hot | met |
 
 Planted faults, each applied to a copy by the sign-off command, in the same CI run:
 
 | Fault | Must fail | Result |
 |---|---|---|
-| One row of the precise array wired to B1 instead of A1, drawn and entered alike | dc_transfer | not caught: the chopper cancels the imbalance at DC (0.09 % FS at fast_hot), and at typical and slow_cold its ripple keeps the bench from a settled reading; listed in signoff/pending |
-| One of zgen's sum sinks with its degeneration resistor at half length | trim_temperature | planted after that run: 3.11 % FS on a patched copy at slow_cold (`signoff sim ... drift`) |
+| One row of the precise array wired to B1 instead of A1, drawn and entered alike | dc_transfer | not caught: the chopper cancels the imbalance at DC, and at typical its ripple kept the bench from a settled reading (windows 0.164 % FS apart); listed in signoff/pending |
+| One of zgen's sum sinks with its degeneration resistor at half length | trim_temperature | caught: 3.11 % FS at slow_cold |
 | B1's body entered on vss in the core's schematic only | LVS of the core | caught |
 | The SAR decision inverted | logic_bench | caught: 87 failures |
 | The sinks' deep n-well drawn short, one cascode well on the substrate | LVS of the core | caught |
@@ -83,35 +85,38 @@ Planted faults, each applied to a copy by the sign-off command, in the same CI r
 
 ## CI time
 
-The run above took 8720 s of wall time on 8 cores, against the 30 minutes that the
-specification aims at (signoff/pending, ci_time). Other runs shared the machine for its first 80
-minutes, and in that commit the start-up bench still ran its three records one after the other
-(49 minutes at slow_cold). The planted faults took the last 557 s. The start-up and calibration
-benches now run their independent simulations side by side. Each bench's runs, from the same run
-(`tools/bench_times.py`; a run's time is from its start to its log's last write, on a loaded
-machine):
+The run above took 1731 s of wall time on 8 cores, within the 30 minutes that the specification
+aims at. The clean-clone run before it, on commit 9a2ca8b, took 8720 s, but most of that
+difference is the machine's: the core's squaring bench, whose deck and settings did not change,
+took 15.1 minutes summed here against 76.6 there. The whole-circuit benches now also run ngspice's
+KLU solver (signoff/imarc.toml), which gave the same figures as its default sparse solver and took
+17 % less time on the one run timed both ways (doc/recorded_runs.rst, Power-up). The planted
+faults took the last 215 s.
+Each bench's runs, from the same run (`tools/bench_times.py`; a run's time is from its start to its
+log's last write, on a loaded machine):
 
 | Bench | Runs | Summed run time (min) | Longest run (min) |
 |---|---|---|---|
-| mismatch | 49 | 361.3 | 9.9 |
-| startup | 3 | 135.3 | 48.7 |
-| calibration | 9 | 103.9 | 14.5 |
-| bandwidth | 3 | 93.8 | 31.9 |
-| function | 3 | 72.9 | 24.5 |
-| linearity | 3 | 51.6 | 17.6 |
-| loop | 9 | 45.3 | 5.5 |
-| model | 3 | 40.2 | 14.7 |
-| common_mode_drift | 3 | 26.9 | 9.2 |
-| stability | 3 | 26.0 | 9.2 |
-| agreement | 3 | 23.4 | 8.4 |
-| search | 4 | 15.4 | 4.2 |
-| supply | 1 | 6.1 | 6.1 |
-| drift | 1 | 5.9 | 5.9 |
-| saturation | 3 | 4.4 | 1.7 |
-| flow | 1 | 4.0 | 4.0 |
-| logic | 1 | 0.9 | 0.9 |
+| mismatch | 49 | 64.6 | 2.0 |
+| startup | 3 | 20.6 | 7.0 |
+| calibration | 9 | 19.3 | 2.7 |
+| bandwidth | 3 | 17.4 | 5.9 |
+| function | 3 | 11.0 | 3.8 |
+| powerup | 3 | 8.8 | 3.5 |
+| linearity | 3 | 7.5 | 2.7 |
+| stability | 3 | 7.4 | 2.8 |
+| loop | 9 | 7.2 | 1.0 |
+| model | 3 | 6.5 | 2.3 |
+| agreement | 3 | 5.1 | 1.8 |
+| common_mode_drift | 3 | 4.9 | 1.7 |
+| search | 4 | 2.7 | 0.7 |
+| flow | 1 | 2.3 | 2.3 |
+| drift | 1 | 1.1 | 1.1 |
+| saturation | 3 | 1.1 | 0.4 |
+| supply | 1 | 1.0 | 1.0 |
+| logic | 1 | 0.4 | 0.4 |
 
-The core's own squaring bench in signoff/core.toml ran beside them: 3 runs, 76.6 minutes summed, 25.6 at the longest.
+The core's own squaring bench in signoff/core.toml ran beside them: 3 runs, 15.1 minutes summed, 5.3 at the longest.
 
 ## Ports
 
