@@ -50,10 +50,10 @@ def test_an_integrator_at_a_rail_is_not_read():
 
 def test_the_lsb_comes_from_the_second_window_of_the_settled_run():
     # cleared bit 7: the second window is at code 64, where the residual is 64 LSB higher
-    assert powerup.lsb_na(run(100, -700.0, second_na=900.0), 100, 1.8) == pytest.approx(25.0)
-    assert powerup.lsb_na(run(130, 50.0, second_na=-1550.0), 130, 1.8) == pytest.approx(25.0)
+    assert powerup.lsb_na(-700.0, run(100, -700.0, second_na=900.0), 100) == pytest.approx(25.0)
+    assert powerup.lsb_na(50.0, run(130, 50.0, second_na=-1550.0), 130) == pytest.approx(25.0)
 
 
 def test_a_residual_that_moves_the_wrong_way_gives_no_lsb():
     with pytest.raises(FigureError, match="not positive"):
-        powerup.lsb_na(run(130, 50.0, second_na=1650.0), 130, 1.8)
+        powerup.lsb_na(50.0, run(130, 50.0, second_na=1650.0), 130)

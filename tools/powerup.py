@@ -30,10 +30,10 @@ def window_residual(values, vdd, name):
     return residual
 
 
-def lsb_na(settled, code_settled, vdd):
-    """One LSB at sum from the settled run: the residual moves by 64 LSB from the first window (code 128)
-    to the second (64 if the first decision cleared bit 7, else 192), and falls as the code rises."""
-    first = window_residual(settled, vdd, "settled")
+def lsb_na(first, settled, code_settled):
+    """One LSB at sum from the settled run, whose first window's residual is first: the residual moves by
+    64 LSB from the first window (code 128) to the second (64 if the first decision cleared bit 7, else
+    192), and falls as the code rises."""
     (second,) = need(settled, "second_residual_na")
     step = 64 if code_settled >= 128 else -64
     lsb = (first - second) / step
@@ -49,8 +49,9 @@ def figures(ramped, settled, vdd):
     found = {"code_ramped": code_ramped, "code_settled": code_settled, "code_difference": code_ramped - code_settled,
              "vbn_error_mv": (vbn_release - vbn_end) * 1e3, "vbp_error_mv": (vbp_release - vbp_end) * 1e3}
     try:
-        lsb = lsb_na(settled, code_settled, vdd)
-        difference = window_residual(ramped, vdd, "ramped") - window_residual(settled, vdd, "settled")
+        first_settled = window_residual(settled, vdd, "settled")
+        lsb = lsb_na(first_settled, settled, code_settled)
+        difference = window_residual(ramped, vdd, "ramped") - first_settled
     except FigureError as error:
         raise FigureError(f"codes {code_ramped} ramped and {code_settled} settled, but {error}") from error
     found |= {"lsb_na": lsb, "window_residual_na": difference, "window_residual_lsb": difference / lsb}
