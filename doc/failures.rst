@@ -211,6 +211,13 @@ zgen's mirrors kept their charge through the search
    lifts pg to vdd during calibration when no hold current is selected, and both starts end at
    127 at typical.
 
+The start-up detector failed the saturation row
+   With the start-up circuit in, the saturation bench read -14.7 mV at fast_hot on XSA, the
+   detector, which sinks I_ref in triode once vbn is up, as it must to hold st low (signoff sim,
+   saturation bench, on the working tree before commit c09d336). tools/saturation.py now lists the
+   start-up devices and zgen's new gates with the other switches and logic that it leaves out, and
+   the least margin is 20.7 mV at fast_hot again.
+
 Layout
 ------
 

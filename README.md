@@ -85,38 +85,39 @@ Planted faults, each applied to a copy by the sign-off command, in the same CI r
 
 ## CI time
 
-The run above took 1731 s of wall time on 8 cores, within the 30 minutes that the specification
-aims at. The clean-clone run before it, on commit 9a2ca8b, took 8720 s, but most of that
-difference is the machine's: the core's squaring bench, whose deck and settings did not change,
-took 15.1 minutes summed here against 76.6 there. The whole-circuit benches now also run ngspice's
-KLU solver (signoff/imarc.toml), which gave the same figures as its default sparse solver and took
-17 % less time on the one run timed both ways (doc/recorded_runs.rst, Power-up). The planted
-faults took the last 215 s.
-Each bench's runs, from the same run (`tools/bench_times.py`; a run's time is from its start to its
-log's last write, on a loaded machine):
+`bash .ci/run` on a fresh clone of commit 1771b52, whose tree differs from the run above only in
+documents, plots, the pending list and a bench's comment, took 1492 s of wall time on 8 cores, within the 30 minutes that the
+specification aims at, and printed the same figures; the run above took 1731 s. The clean-clone
+run on commit 9a2ca8b took 8720 s, but most of that difference is the machine's: the core's
+squaring bench, whose deck and settings did not change, took 12.6 minutes summed on commit
+1771b52 against 76.6 there. The whole-circuit benches now also run ngspice's KLU solver
+(signoff/imarc.toml), which gave the same figures as its default sparse solver and took 17 % less
+time on the one run timed both ways (doc/recorded_runs.rst, Power-up). The planted faults took the
+last 196 s. Each bench's runs, from the run on commit 1771b52 (`tools/bench_times.py`; a run's
+time is from its start to its log's last write, on a loaded machine):
 
 | Bench | Runs | Summed run time (min) | Longest run (min) |
 |---|---|---|---|
-| mismatch | 49 | 64.6 | 2.0 |
-| startup | 3 | 20.6 | 7.0 |
-| calibration | 9 | 19.3 | 2.7 |
-| bandwidth | 3 | 17.4 | 5.9 |
-| function | 3 | 11.0 | 3.8 |
-| powerup | 3 | 8.8 | 3.5 |
-| linearity | 3 | 7.5 | 2.7 |
-| stability | 3 | 7.4 | 2.8 |
-| loop | 9 | 7.2 | 1.0 |
-| model | 3 | 6.5 | 2.3 |
-| agreement | 3 | 5.1 | 1.8 |
-| common_mode_drift | 3 | 4.9 | 1.7 |
-| search | 4 | 2.7 | 0.7 |
+| mismatch | 49 | 53.4 | 1.7 |
+| startup | 3 | 18.9 | 6.3 |
+| calibration | 9 | 16.0 | 2.2 |
+| bandwidth | 3 | 13.5 | 4.5 |
+| function | 3 | 8.8 | 3.0 |
+| stability | 3 | 7.5 | 2.7 |
+| linearity | 3 | 6.9 | 2.5 |
+| powerup | 3 | 6.6 | 2.5 |
+| loop | 9 | 6.4 | 0.9 |
+| model | 3 | 5.5 | 1.8 |
+| common_mode_drift | 3 | 4.4 | 1.5 |
+| agreement | 3 | 4.1 | 1.5 |
+| search | 4 | 2.4 | 0.6 |
 | flow | 1 | 2.3 | 2.3 |
-| drift | 1 | 1.1 | 1.1 |
-| saturation | 3 | 1.1 | 0.4 |
-| supply | 1 | 1.0 | 1.0 |
+| saturation | 3 | 1.0 | 0.4 |
+| drift | 1 | 1.0 | 1.0 |
+| supply | 1 | 0.9 | 0.9 |
 | logic | 1 | 0.4 | 0.4 |
 
-The core's own squaring bench in signoff/core.toml ran beside them: 3 runs, 15.1 minutes summed, 5.3 at the longest.
+The core's own squaring bench in signoff/core.toml ran beside them: 3 runs, 12.6 minutes summed, 4.3 at the longest.
 
 ## Ports
 
